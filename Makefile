@@ -1,0 +1,35 @@
+# Serlux receiver front end
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/serlux.toml
+
+.PHONY: all test unit logic cosim signoff eye plots stimuli clean
+
+all: cosim
+
+# the project's whole test: unit tests, the controller's own bench, then sign-off
+test: unit logic cosim signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	bash tests/controller/run.sh build/logic
+
+cosim:
+	bash scripts/build_cosim.sh
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+# typical eye and its plot
+eye: cosim
+	signoff sim $(CONFIG) eye --corner tt
+	$(PYTHON) scripts/plot_eye.py build/signoff/serlux.sim.eye/spec/eye/tt/eye.txt doc/eye_tt.png
+
+stimuli:
+	$(PYTHON) scripts/prbs.py --seed 1 --rate 10e9 --edge 20e-12 --low 0 --high 0.5 --periods 3 --start 1e-9 --name prbs7_25u --out benches/stimuli/prbs7_25u.spice
+	$(PYTHON) scripts/prbs.py --seed 1 --rate 10e9 --edge 20e-12 --low 0.125 --high 0.375 --periods 3 --start 1e-9 --name prbs7_12u5 --out benches/stimuli/prbs7_12u5.spice
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+* Serlux bench surroundings: detector, dummy, chip references and the next stage
+.include models/photodiode.spice
+.include models/next_stage.spice
+
+vdd vdd 0 {vdd}
+vpd vpd 0 {vpd}
+
+* detector on pd, dark dummy on pd_dummy
+xdetector opt pd vpd photodiode
+xdummy 0 pd_dummy vpd photodiode
+
+* 100 uA chip reference, 25 uA test reference, each with a 1 Mohm source resistance
+ibias vdd ibias 100u
+rbias vdd ibias 1meg
+itest vdd itest 25u
+ritest vdd itest 1meg
+
+xrx vdd 0 pd pd_dummy outp outn ibias itest test_en inj_p inj_n clk_slice q qb rx_top
+xload outp outn next_stage

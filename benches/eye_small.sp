@@ -1,0 +1,15 @@
+* Serlux eye_small: 10 Gb/s PRBS7 at 12.5 uA pp, differential at the next-stage input
+.include ../spice/rx_top.spice
+.include common.sp
+.include quiet.sp
+.include stimuli/prbs7_12u5.spice
+
+* three PRBS7 periods after 1 ns at the average photocurrent
+xsource opt prbs7_12u5
+
+.control
+save v(outp) v(outn)
+tran 1p 39n
+wrdata eye.txt v(outp)-v(outn)
+.endc
+.end

@@ -1,0 +1,164 @@
+// Test-mode controller for the receiver's injector and slicer. When test_en
+// rises we hold a 20 ns static step and check that slice reads light, then
+// send PRBS7 and pick the loop latency (0 to 3 cycles) that best matches the
+// returning decisions over a 32-bit training window. One full PRBS7 period is
+// then checked at that latency, done is raised, and the counts shift out on
+// scan_out while shift is high.
+
+`timescale 1ps / 1ps
+
+module test_controller (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic test_en,
+    input  logic slice,
+    input  logic shift,
+    output logic inj_p,
+    output logic inj_n,
+    output logic scan_out,
+    output logic done
+);
+
+    localparam int STEP_CYCLES = 5;
+    localparam int TRAIN_BITS = 32;
+    localparam int PERIOD_BITS = 127;
+    localparam logic [6:0] PRBS_SEED = 7'h11;
+    localparam int SCAN_BITS = 25;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        STEP,
+        TRAIN,
+        SELECT,
+        COUNT,
+        REPORT,
+        FINISHED
+    } state_t;
+
+    state_t state;
+    logic [6:0] cycle;
+    logic enable_meta, enable;
+    logic [6:0] prbs;
+    logic [2:0] previous;
+    logic [3:0] history;
+    logic [3:0][5:0] agree;
+    logic [1:0] latency, best_latency;
+    logic [7:0] errors, bits, ones;
+    logic sign_error;
+    logic [SCAN_BITS-1:0] scan;
+
+    // test_en comes from the tester
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            enable_meta <= 1'b0;
+            enable <= 1'b0;
+        end else begin
+            enable_meta <= test_en;
+            enable <= enable_meta;
+        end
+
+    // Sent bits, newest first
+    assign history = {previous, inj_p};
+
+    // Latency with the largest |agreements - disagreements|, lowest on a tie
+    always_comb begin
+        logic [4:0] magnitude, best_magnitude;
+        best_latency = 2'd0;
+        best_magnitude = 5'd0;
+        for (int j = 0; j < 4; j++) begin
+            magnitude = (agree[j] >= TRAIN_BITS / 2) ? 5'(agree[j] - TRAIN_BITS / 2)
+                                                     : 5'(TRAIN_BITS / 2 - agree[j]);
+            if (j == 0 || magnitude > best_magnitude) begin
+                best_magnitude = magnitude;
+                best_latency = 2'(j);
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= IDLE;
+            cycle <= '0;
+            inj_p <= 1'b1;
+            inj_n <= 1'b1;
+            prbs <= PRBS_SEED;
+            previous <= '1;
+            agree <= '0;
+            latency <= '0;
+            errors <= '0;
+            bits <= '0;
+            ones <= '0;
+            sign_error <= 1'b0;
+            scan <= '0;
+            done <= 1'b0;
+        end else if (!enable || state == IDLE) begin
+            // Idle keeps both switches on, so the tail splits evenly
+            state <= state_t'(enable ? STEP : IDLE);
+            cycle <= '0;
+            inj_p <= 1'b1;
+            inj_n <= ~enable;
+            prbs <= PRBS_SEED;
+            previous <= '1;
+            agree <= '0;
+            latency <= '0;
+            errors <= '0;
+            bits <= '0;
+            ones <= '0;
+            sign_error <= 1'b0;
+            scan <= '0;
+            done <= 1'b0;
+        end else begin
+            previous <= history[2:0];
+            cycle <= cycle + 7'd1;
+
+            // Static step, then PRBS7 from its last edge on
+            if (state != STEP || cycle == 7'(STEP_CYCLES - 1)) begin
+                inj_p <= prbs[6];
+                inj_n <= ~prbs[6];
+                prbs <= {prbs[5:0], prbs[6] ^ prbs[5]};
+            end
+
+            case (state)
+                STEP:
+                    if (cycle == 7'(STEP_CYCLES - 1)) begin
+                        sign_error <= ~slice;
+                        state <= TRAIN;
+                        cycle <= '0;
+                    end
+
+                TRAIN: begin
+                    for (int j = 0; j < 4; j++)
+                        if (slice == history[j]) agree[j] <= agree[j] + 6'd1;
+                    if (cycle == 7'(TRAIN_BITS - 1)) state <= SELECT;
+                end
+
+                SELECT: begin
+                    latency <= best_latency;
+                    state <= COUNT;
+                    cycle <= '0;
+                end
+
+                COUNT: begin
+                    if (slice != history[latency]) errors <= errors + 8'd1;
+                    if (slice) ones <= ones + 8'd1;
+                    bits <= bits + 8'd1;
+                    if (cycle == 7'(PERIOD_BITS - 1)) state <= REPORT;
+                end
+
+                REPORT: begin
+                    scan <= {errors, bits, ones, sign_error};
+                    done <= 1'b1;
+                    state <= FINISHED;
+                end
+
+                FINISHED:
+                    if (shift) scan <= {scan[SCAN_BITS-2:0], scan[SCAN_BITS-1]};
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    assign scan_out = scan[SCAN_BITS-1];
+
+endmodule

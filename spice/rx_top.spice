@@ -1,0 +1,19 @@
+* Serlux receiver front end, top level
+.subckt rx_top vdd vss pd pd_dummy outp outn ibias itest test_en inj_p inj_n clk_slice q qb
+
+xbias vdd vss ibias vbn bias
+xtia vdd vss pd pd_dummy tiap tian vbn tia
+xbuffer vdd vss tiap tian outp outn vbn cml_buffer
+xoffset vdd vss outp outn pd pd_dummy vbn dc_offset
+* injp sinks from the dummy input, so inj_p high reads as light
+xinjector vdd vss itest test_en inj_p inj_n pd_dummy pd test_injector
+xslicer vdd vss outp outn clk_slice q qb slicer
+
+* estimated wire loads: detector to TIA, TIA to buffer, buffer to slicer and canceller
+cw1 pd vss 5f
+cw2 pd_dummy vss 5f
+cw3 tiap vss 3f
+cw4 tian vss 3f
+cw5 outp vss 8f
+cw6 outn vss 8f
+.ends rx_top
