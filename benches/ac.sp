@@ -10,14 +10,15 @@ ac dec 40 10k 30g
 let zt = db(v(outp) - v(outn)) - db(50e-6)
 meas ac zt_dbohm find zt at=100e6
 let zn = zt - zt_dbohm
-meas ac peaking_db max zn from=100e6 to=30e9
-meas ac f_high when zn=-3 fall=last from=100e6 to=30e9
+meas ac peaking_db max zn from=10e3 to=30e9
+meas ac f_high when zn=-3 fall=1 from=100e6 to=30e9
 meas ac f_low when zn=-3 rise=1 from=10e3 to=100e6
 let phase = 180/pi*cph(v(outp) - v(outn))
 meas ac phase_deg find phase at=100e6
 let bw_ghz = f_high/1e9
 let f_low_mhz = f_low/1e6
-print bw_ghz f_low_mhz
+print bw_ghz
+print f_low_mhz
 wrdata ac.txt zt
 .endc
 .end

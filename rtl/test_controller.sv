@@ -21,7 +21,10 @@ module test_controller (
 
     localparam int STEP_CYCLES = 5;
     localparam int TRAIN_BITS = 32;
+    localparam logic [5:0] HALF_WINDOW = 6'(TRAIN_BITS / 2);
     localparam int PERIOD_BITS = 127;
+    // This seed starts the pattern with a 0, so the end of the step shows on inj_p.
+    // Its first 32 bits also keep every wrong latency within 2 of a tie in training.
     localparam logic [6:0] PRBS_SEED = 7'h11;
     localparam int SCAN_BITS = 25;
 
@@ -47,7 +50,7 @@ module test_controller (
     logic sign_error;
     logic [SCAN_BITS-1:0] scan;
 
-    // test_en comes from the tester
+    // Synchronize test_en from the tester
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             enable_meta <= 1'b0;
@@ -57,7 +60,7 @@ module test_controller (
             enable <= enable_meta;
         end
 
-    // Sent bits, newest first
+    // Sent bits, newest first. history[0] is the bit on inj_p in the cycle that ends at this edge.
     assign history = {previous, inj_p};
 
     // Latency with the largest |agreements - disagreements|, lowest on a tie
@@ -66,8 +69,8 @@ module test_controller (
         best_latency = 2'd0;
         best_magnitude = 5'd0;
         for (int j = 0; j < 4; j++) begin
-            magnitude = (agree[j] >= TRAIN_BITS / 2) ? 5'(agree[j] - TRAIN_BITS / 2)
-                                                     : 5'(TRAIN_BITS / 2 - agree[j]);
+            magnitude = (agree[j] >= HALF_WINDOW) ? 5'(agree[j] - HALF_WINDOW)
+                                                  : 5'(HALF_WINDOW - agree[j]);
             if (j == 0 || magnitude > best_magnitude) begin
                 best_magnitude = magnitude;
                 best_latency = 2'(j);
@@ -145,12 +148,14 @@ module test_controller (
                     if (cycle == 7'(PERIOD_BITS - 1)) state <= REPORT;
                 end
 
+                // Scan word, MSB first on scan_out
                 REPORT: begin
                     scan <= {errors, bits, ones, sign_error};
                     done <= 1'b1;
                     state <= FINISHED;
                 end
 
+                // Rotate rather than fill, so the tester can read the word again
                 FINISHED:
                     if (shift) scan <= {scan[SCAN_BITS-2:0], scan[SCAN_BITS-1]};
 

@@ -1,4 +1,5 @@
 // test_controller with one input and one output vector, for ngspice d_cosim.
+// The d_cosim instance lists each vector MSB first, as [clk rst_n test_en slice shift].
 //
 // | bit | pins_in | pins_out |
 // |-----|---------|----------|

@@ -1,7 +1,8 @@
 * Serlux DC offset canceller
 .subckt dc_offset vdd vss senp senn sinkp sinkn vbn
 
-* dominant pole, 1 Mohm a side into a capacitor across the lines
+* dominant pole, 1 Mohm a side into 15 pF across the lines; the large capacitor keeps the
+* loop crossover near 0.1 MHz, well under the amplifier's own poles near 3 MHz
 * A short 20 kohm head keeps the long resistor's substrate capacitance off the buffer output.
 * 2.4 Mohm to vss drops the common mode to 0.68 V, which the amplifier's headroom needs
 xr0p senp hp vss rhigh w=0.5u l=7.4u
@@ -10,7 +11,7 @@ xr1p hp fp vss rhigh w=0.5u l=360u
 xr1n hn fn vss rhigh w=0.5u l=360u
 xrdp fp vss vss rhigh w=0.5u l=882u
 xrdn fn vss vss rhigh w=0.5u l=882u
-xc1 fp fn cap_cmim w=60u l=60u
+xc1 fp fn cap_cmim w=100u l=100u
 
 * error amplifier first stage, 10 uA a side; long input pair for offset
 xa_p an fp a_t vss sg13_lv_nmos w=10u l=2u ng=2

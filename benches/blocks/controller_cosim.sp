@@ -17,33 +17,31 @@ venable test_en 0 pwl(0 0 12n 0 12.02n {vdd})
 aadc [clk rst_n test_en slice] [clk_d rst_n_d test_en_d slice_d] to_digital
 * The tester shifts as soon as done rises
 acontroller [clk_d rst_n_d test_en_d slice_d done_d] [inj_p_d inj_n_d scan_out_d done_d] null controller
-adac [inj_p_d inj_n_d scan_out_d done_d] [inj_p_out inj_n_out scan_out done] to_analog
+adac [inj_p_d inj_n_d scan_out_d done_d] [inj_p inj_n scan_out done] to_analog
+* Equal thresholds keep x off the clock. Icarus takes 0 to x to 1 as two rising edges,
+* so a 0.5 to 0.7 V window clocked the controller twice.
 .model to_digital adc_bridge (in_low=0.6 in_high=0.6 rise_delay=50p fall_delay=50p)
 .model to_analog dac_bridge (out_low=0 out_high={vdd} out_undef=0.6 t_rise=50p t_fall=50p)
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/test_controller.vvp"] delay=50p
 
-xinj_p inj_p inj_p_out vdd 0 sg13g2_buf_2
-xinj_n inj_n inj_n_out vdd 0 sg13g2_buf_2
-
 * Stand-in for the analog chain
-* light is inj_p high with inj_n low, so the idle split reads dark. The flop samples
-* on the falling clock like the slicer, and the latch holds its decision for one more cycle.
+* light is inj_p high with inj_n low, so the idle split reads dark. The flop gives
+* the loop a latency of one cycle.
 xlight light inj_n inj_p vdd 0 sg13g2_nor2b_1
-xclock_bar clk_bar clk vdd 0 sg13g2_inv_2
-xdecision decision clk_bar light rst_n vdd 0 sg13g2_dfrbpq_1
-xretime slice decision clk vdd 0 sg13g2_dlhq_1
+xdecision slice clk light rst_n vdd 0 sg13g2_dfrbpq_1
 
 .control
-save clk done scan_out inj_p slice
-tran 100p 820n
+save done scan_out
+tran 100p 820n 0 500p
 
-* Read the scan word at the falling edges after done
+* A missing vvp file only prints an error and leaves the outputs still, so this check catches it too
 let done_time = -1
 meas tran done_time when v(done)=0.6 rise=1
 if done_time < 0
     echo "controller_cosim: done never rose"
     quit 1
 end
+* Read the scan word at the falling edges after done
 let first_sample = done_time + 2n
 let last_sample = first_sample + 24 * 4n
 if last_sample > 815n

@@ -1,0 +1,57 @@
+# Serlux design notes
+
+Serlux turns the photocurrent of an on-chip avalanche photodiode into a differential voltage for a limiting amplifier. The TIA is deliberately under-damped. Its peaking lifts the response where the detector's hole-transit pole (5.33 GHz in the bench model) starts to roll off, so the chain reaches its bandwidth without an equalizer. This note gives the first-cut numbers and how they were reached. Every figure here comes from the schematic (hand-written SPICE with estimated wire loads, no layout).
+
+## Detector
+
+The bench model (`benches/models/photodiode.spice`) follows the equivalent circuit of the detector in "10-Gb/s CMOS Monolithic Optical Receiver With Under-Damped TIA", Section II.1. A 50 uA/V source (1 V is 1 mW, 0.05 A/W) drives an Rtr-Ctr low-pass that stands for hole transit, and the filtered current is injected across Cj = 80 fF, which returns to the 10.7 V bias through Rs = 100 ohm. Rtr is noiseless because it models a delay. Ctr = 29.847 fF puts the model 3 dB down at 4.70 GHz into 50 ohm (`benches/blocks/photodiode_fit.sp`, checked by `tests/test_photodiode.py`), with the transit pole at 5.33 GHz and the Rs-Cj pole into 50 ohm at 13.3 GHz. With Rs = 250 ohm the refit is Ctr = 19.490 fF.
+
+## TIA first cut from the design equations
+
+The reference design, "10-Gb/s CMOS Monolithic Optical Receiver With Under-Damped TIA", Section II.2, equations (1) to (6), treats the core as A0/(1 + s/w0) and the input as one capacitor C:
+
+    zeta = (RF*C*w0 + 1) / (2*sqrt((A0 + 1)*w0*RF*C)),   wn = sqrt((A0 + 1)*w0/(RF*C))
+
+We started there and then moved to the real input admittance Y = s*Cp + s*Cj/(1 + s*Rs*Cj) and two stage poles, because the lumped form misjudges both damping and bandwidth (review finding 1).
+
+| quantity | value at tt | source |
+|---|---|---|
+| RF | 880 ohm (rsil, 0.5 x 61.5 um) | drawn size |
+| Cj, Rs | 80 fF, 100 ohm | detector model |
+| Cp | about 60 fF | hand estimate: input pair Cgs 29 fF, neutralised Miller term 15 fF, wiring 9 fF, RF, canceller and injector about 8 fF |
+| stage 1 gain and pole | 2.6 (8.4 dB), 7.1 GHz | `stages` bench, tt |
+| stage 2 gain and pole | 1.7 (4.5 dB), 7.7 GHz | `stages` bench, tt |
+| A0 | 4.4 | product of the two |
+| w0 of the core as one pole | 2 pi x 3.7 GHz | 1/(1/p1 + 1/p2) |
+
+With C = Cj + Cp = 140 fF the lumped equations give zeta = 0.50 and wn = 2 pi x 5.2 GHz. Taken at face value that TIA, behind the 5.33 GHz transit pole, would give a chain of about 4 GHz. The chain simulated with the real admittance reaches 6.0 GHz, because Rs isolates part of Cj above a few GHz and the second stage pole adds phase that deepens the peaking. The first cut was therefore tuned on the whole chain (`ac` bench), with the detector model, the buffer and the next-stage load in place, never on the TIA alone.
+
+### Where the stage gain-bandwidth went
+
+The plan asks for 22 GHz of gain-bandwidth a stage. The first cut reaches 18.7 GHz in stage 1 and 12.9 GHz in stage 2 at tt (`stages` bench, schematic). Three measures got it there:
+
+- PMOS bleeders beside the rppd loads carry about 40% of each branch current, so a 390 ohm load stays under 0.3 V of drop while the pair runs near gm/Id = 7.
+- Cross-coupled cap_cmim neutralisation on both stages (4 x 4 um, about 25 fF, which is 1.6 times Cgd of the 32 um pair). Neutralisation moved the TIA-only bandwidth from 4.8 to 5.5 GHz in the exploration runs.
+- rppd loads in place of rsil. rsil loads track RF, but their +3100 ppm/K moved the output common mode by 0.2 V at ss_hot, which left the first tail at 0.07 V.
+
+Stage 2 is the weaker one, because it drives RF back into the input and the buffer's input capacitance. The sg13_lv devices at l = 0.13 um also show a low gm/gds (about 13 at gm/Id = 8), which costs a third of each stage's gain.
+
+| corner | stage 1 gain, pole, GBW | stage 2 gain, pole, GBW | tails (V) |
+|---|---|---|---|
+| tt | 8.4 dB, 7.1 GHz, 18.7 GHz | 4.5 dB, 7.7 GHz, 12.9 GHz | 0.19, 0.18 |
+| ss_hot | 7.9 dB, 6.1 GHz, 15.3 GHz | 4.2 dB, 6.6 GHz, 10.6 GHz | 0.15, 0.14 |
+| ss_cold | 10.0 dB, 5.9 GHz, 18.6 GHz | 3.1 dB, 7.1 GHz, 10.1 GHz | 0.16, 0.08 |
+
+Figures from `signoff sim signoff/serlux.toml stages --corner C` on the schematic, with the earlier canceller head resistor (run before the sense resistor split, which moved only the buffer pole). At ss_cold the second tail keeps only 0.08 V, below the plan's 0.15 V.
+
+## Buffer
+
+The CML buffer is an 18 um NMOS pair on a 1.9 mA tail with 260 ohm rppd loads. It gives 4.1 dB into the next stage, its pole sits at 9.2 GHz (`stages`, tt), and its input capacitance loads the TIA's second stage. A 3 mA version reached 12.4 GHz, the plan's target, but the chain did not widen, because the TIA's own peaking then showed, and tt peaking rose to 1.3 dB.
+
+## DC offset canceller
+
+The canceller senses the buffer output through 1 Mohm rhigh resistors into 5.4 pF across the lines (the dominant pole). A 2.4 Mohm divider to ground drops the common mode to 0.68 V, because the sg13_lv NMOS pair loses most of its output resistance below 0.35 V of Vds: a single stage at the buffer's 0.97 V common mode gave only 19 dB. The error amplifier is two PMOS-loaded NMOS stages, each biased from its own output common mode, for about 55 dB. A 470 kohm, 100 fF filter near 3 MHz follows it and keeps its noise off the inputs. The steering pair has split tails with 30 kohm rhigh between the sources. The chain's low-frequency corner is 0.26 MHz at tt and 0.35 MHz at ff_hot (`ac`).
+
+## Results so far
+
+See the table in the README. The rows that are not met yet, and the attempts made on each, are in `signoff/pending` and `doc/failures.md`.
