@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/serlux.toml
 
-.PHONY: all test unit logic cosim signoff eye plots stimuli clean
+.PHONY: all test unit logic cosim signoff eye plots stages stimuli clean
 
 all: cosim
 
@@ -33,3 +33,13 @@ stimuli:
 
 clean:
 	rm -rf build
+
+# chain response at every corner
+plots: eye
+	for corner in tt ss_hot ss_cold ff_cold ff_hot; do signoff sim $(CONFIG) ac --corner $$corner > /dev/null || exit 1; \
+	  cp build/signoff/serlux.sim.ac/spec/ac/$$corner/ac.txt build/ac_$$corner.txt; done
+	$(PYTHON) scripts/plot_ac.py doc/ac_corners.png $(foreach corner,tt ss_hot ss_cold ff_cold ff_hot,$(corner)=build/ac_$(corner).txt)
+
+# design aid: stage gains and poles
+stages:
+	for corner in tt ss_hot ss_cold; do signoff sim $(CONFIG) stages --corner $$corner | head -n 1 || exit 1; done

@@ -21,3 +21,19 @@ Each entry is a failure met while building Serlux, with its cause and the fix. F
 **Noise integral on a decade grid.** The noise figure moved with the number of points per decade (1.93, 2.03, 1.90 and 1.91 uA at tt for 20, 40, 100 and 200 points), because the last point of a decade grid does not fall on 7.5 GHz. Fix: a linear grid of 1 MHz steps that ends exactly at 7.5 GHz (1.89 uA).
 
 **ngspice's noise total was nan.** On the linear grid ngspice's own inoise_total came out nan at ss_hot, with every spectrum point finite. Fix: the bench integrates the input-referred density itself with the trapezoid rule.
+
+**Low-frequency bump of the offset loop.** Once `ac` counted peaking from 10 kHz up (it had started at 100 MHz, see the measurement tests), the offset loop showed a 1.5 dB bump near 1 MHz at tt. The amplifier's two internal poles near 3 to 4 MHz sat too close to the 0.26 MHz crossover. Fix: 15 pF in place of 5.4 pF across the sense lines, which moves the crossover to 0.11 MHz and the bump to 0.65 dB.
+
+**Peaking at ss_cold.** At ss_cold the second tail had 0.08 V and the chain peaked 2.02 dB at 4.5 GHz. A wider second pair fixed the peaking but raised the noise at ss_hot from 2.26 to 2.40 uA, and more bleed current cut the ss_hot bandwidth to 4.69 GHz. Fix: the second-stage neutralisation capacitors went from 4 to 3.7 um (1.83 dB at ss_cold).
+
+## Rows still missed
+
+**Bandwidth at ss_hot (4.85 GHz against 5 GHz).** rsil raises RF by 1.35 times at ss_hot and the transistors are slow, so the closed loop loses about a fifth of its typical bandwidth. Three attempts are recorded.
+
+1. Hand design with rsil loads and no neutralisation. The TIA alone with the detector reached 4.0 to 4.8 GHz at tt, and the output common mode fell too far at ss_hot.
+2. rppd loads, cmim neutralisation on both stages and a search over the stage sizes at tt on the whole chain. The chain reached 5.92 GHz at tt and 4.77 GHz at ss_hot.
+3. A search over 16 sizes (pairs, tails, loads, bleeders, neutralisation, RF and the buffer) that scored each candidate at tt, ss_hot, ss_cold and ff_cold at once. Its best ss_hot figure was 4.94 GHz, with 1.6 dB of peaking at ss_cold and no gain at tt, and a wider second pair that reached 4.94 GHz raised the noise.
+
+The gain-bandwidth of each stage (13 to 19 GHz at tt against the plan's 22 GHz) is the limit. The next step is a faster second stage, for example a smaller pair driving RF through a lower load, and RF in rppd so that it does not rise at hot.
+
+**Noise at ss_hot and ff_hot (2.25 and 2.21 uA against 2 uA).** The input pair (26% of the noise power at tt), RF (14%), the first-stage bleeders (14%) and the first-stage loads (8%) dominate. Three attempts are recorded: the canceller's second pole moved from 29 to 3 MHz (tt from 2.03 to 1.89 uA on the final grid), longer bleeders (worse, see above), and a wider second pair with more bleed current (ss_hot 2.35 to 2.43 uA). More first-stage current, for a larger gm at the same load drop, is the next step.
