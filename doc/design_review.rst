@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
    * - 8
      - The offset loop gain was 6, not 10, and its second pole peaked the response near 1 MHz.
      - medium
-     - Two-stage error amplifier (about 55 dB), second pole near 3 MHz, rhigh degeneration.
+     - Two-stage error amplifier (about 55 dB), second pole near 3 MHz, rhigh degeneration, and a 15 pF sense capacitor so the crossover sits near 0.1 MHz. ``ac`` counts peaking from 10 kHz up, so the loop's bump is judged.
      - ``ac`` (f_low_mhz, peaking_db) at every corner; ``dc_loop`` in release 2 (pending).
    * - 9
      - One probe cannot measure the differential offset loop.
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
      - The noise conversion read 1000 times too large.
      - low
      - 50 uA/V throughout.
-     - ``noise`` bench; its known-answer test comes with the bench tests (pending).
+     - ``tests/test_bench_measures.py`` runs the ``noise`` bench's measurement on resistors of known noise.
    * - 12
      - The test-mode run did not fit the CI time.
      - low
@@ -75,5 +75,5 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
    * - 13
      - Bleeder, load and second-stage noise were missing from the noise budget, which put ss_hot above 2 uA.
      - medium
-     - Open. The canceller's noise was cut (its second pole moved to 3 MHz). Longer bleeders made it worse. ss_hot reads 2.26 uA.
+     - Open. The canceller's noise was cut (its second pole moved to 3 MHz). Longer bleeders and a wider second pair made it worse. ss_hot reads 2.25 uA and ff_hot 2.21 uA.
      - ``noise`` at ss_hot; listed in ``signoff/pending``.

@@ -44,8 +44,8 @@ Rows not met, and parts of the specification not built yet, are listed in `signo
 
 | block | file | ports | current at tt |
 |---|---|---|---|
-| TIA | `spice/tia.spice` | vdd vss inp inn outp outn vbn | 5.1 mA tails, 0.2 mA bleeder reference |
-| DC offset canceller | `spice/dc_offset.spice` | vdd vss senp senn sinkp sinkn vbn | 60 uA |
+| TIA | `spice/tia.spice` | vdd vss inp inn outp outn vbn | 5.1 mA in the tails, 0.1 mA bleeder reference |
+| DC offset canceller | `spice/dc_offset.spice` | vdd vss senp senn sinkp sinkn vbn | 80 uA |
 | CML buffer | `spice/cml_buffer.spice` | vdd vss inp inn outp outn vbn | 1.9 mA |
 | test injector | `spice/test_injector.spice` | vdd vss itest en selp seln injp injn | 25 uA, none with en low |
 | slicer | `spice/slicer.spice` | vdd vss inp inn clk q qb | no static current |
