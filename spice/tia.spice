@@ -27,8 +27,8 @@ xr2b vdd outn vss rppd w=2u l=3.3u
 xb2a outp vbp vdd vdd sg13_lv_pmos w=5.4u l=0.22u ng=4
 xb2b outn vbp vdd vdd sg13_lv_pmos w=5.4u l=0.22u ng=4
 * neutralisation of the second pair, also covers the buffer's Miller load
-xn2a d1n outn cap_cmim w=3.7u l=3.7u
-xn2b d1p outp cap_cmim w=3.7u l=3.7u
+xn2a d1n outn cap_cmim w=3.5u l=3.5u
+xn2b d1p outp cap_cmim w=3.5u l=3.5u
 
 * feedback, 880 ohm rsil from each output to the opposite input
 xrfa outp inn vss rsil w=0.5u l=61.5u

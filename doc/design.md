@@ -31,7 +31,7 @@ With C = Cj + Cp = 140 fF the lumped equations give zeta = 0.50 and wn = 2 pi x 
 The plan asks for 22 GHz of gain-bandwidth a stage. The first cut reaches 18.4 GHz in stage 1 and 13.4 GHz in stage 2 at tt (`stages` bench, schematic). Three measures got it there:
 
 - PMOS bleeders beside the rppd loads carry about 40% of each branch current, so a 390 ohm load stays under 0.3 V of drop while the pair runs near gm/Id = 7.
-- Cross-coupled cap_cmim neutralisation on both stages (4 x 4 um, about 25 fF, on the first, which is 1.6 times Cgd of the 32 um pair, and 3.7 x 3.7 um on the second). Neutralisation moved the TIA-only bandwidth from 4.8 to 5.5 GHz in the exploration runs.
+- Cross-coupled cap_cmim neutralisation on both stages (4 x 4 um, about 25 fF, on the first, which is 1.6 times Cgd of the 32 um pair, and 3.5 x 3.5 um on the second). Neutralisation moved the TIA-only bandwidth from 4.8 to 5.5 GHz in the exploration runs.
 - rppd loads in place of rsil. rsil loads track RF, but their +3100 ppm/K moved the output common mode by 0.2 V at ss_hot, which left the first tail at 0.07 V.
 
 Stage 2 is the weaker one, because it drives RF back into the input and the buffer's input capacitance. The sg13_lv devices at l = 0.13 um also show a low gm/gds (about 13 at gm/Id = 8), which costs a third of each stage's gain.

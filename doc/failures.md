@@ -16,19 +16,41 @@ Each entry is a failure met while building Serlux, with its cause and the fix. F
 
 **Bleeder noise.** Longer bleeders (l = 0.4 and 0.6 um) were tried to cut their gm. Their capacitance raised the peaking, and the noise rose from 2.03 to 2.10 and 2.26 uA at tt (decade grid, see below). Kept at l = 0.22 um.
 
+**Slicer on the buffer output.** Sized for 2.7 mV of offset sigma, the slicer's input pair presents 34 fF a pin in reset and 101 fF after a decision. Hung straight on the buffer output it cut the chain's bandwidth at ff_hot below 5 GHz (4.76 GHz). Fix: 6 kohm rppd in series with each slicer input, inside the slicer. The 0.6 ns RC settles within the 2 ns before each 250 MHz sample and keeps the kickback off the next stage.
+
+**Slicer memory.** The StrongARM nodes first drove the NAND latch directly, and the latch's state-dependent load let the previous decision beat a 2 mV input. Fix: the nodes drive gates whose load does not depend on q, and each side sets the latch only while its own node is low and the other is high, since both nodes sag to about 0.45 V before they split.
+
+**Slicer offset.** The first slicer had 10 mV of offset sigma, because the latch NMOS dominated while the pair's gain before the latch fired was only 1.4. The kit's mismatch model also carries a fixed 2 nm spread of l that does not shrink with area. Fix: a small tail, a 40/0.25 um pair, 12/0.6 um latch NMOS and 0.3 um latch PMOS (2.68 mV sigma over 30 samples at tt). With 30 samples the 95% upper bound on the true sigma is about 3.4 mV.
+
+**Injector enable and tail.** An NMOS enable switch alone, with its source at the 0.54 V diode, passed only 18.7 uA. Fix: a transmission gate. 0.5 um steering switches left the tail's Vds 90 mV under the diode's and gave 24.1 uA. Fix: 1 um switches (24.9 uA).
+
+## Controller
+
+**Clock on an adc_bridge window.** A 0.5 to 0.7 V window put x on clk, which Icarus took as two rising edges. Fix: equal thresholds at 0.6 V.
+
+**Invisible end of the static step.** The PRBS seed 7'h7F starts with seven ones, so the step's end did not show on the pins. Fix: seed 7'h11.
+
 ## Benches
 
 **Noise integral on a decade grid.** The noise figure moved with the number of points per decade (1.93, 2.03, 1.90 and 1.91 uA at tt for 20, 40, 100 and 200 points), because the last point of a decade grid does not fall on 7.5 GHz. Fix: a linear grid of 1 MHz steps that ends exactly at 7.5 GHz (1.89 uA).
+
+**A missing node passed the noise bench.** ngspice's noise analysis takes a missing output node as ground without an error, so a broken netlist read a small noise and would pass. Fix: the bench takes an operating point and reads v(outp) - v(outn) first, which fails on a missing node (caught by the bench's measurement tests).
+
+**Bandwidth from the last crossing.** `ac` took the last -3 dB crossing, which reads a response that dips and recovers as wide. It also searched for peaking from 100 MHz up and missed the offset loop's bump. Fix: the first crossing, and peaking from 10 kHz (both caught by the measurement tests).
+
+**Scan word read as zero.** In the ngspice control language `>` inside `let` is output redirection, and vectors defined before `linearize` are gone in its new plot. The first testmode read gave a word of 0, which would have printed errors = 0. Fix: `gt`, the first sample time carried in a `set` variable, and a run that prints nothing unless bits = 127.
+
+**A missing vvp let the run go on.** d_cosim only prints "Unable to open input file" and the outputs stay stuck. Fix: the deck stops with an error when done never rises.
 
 **ngspice's noise total was nan.** On the linear grid ngspice's own inoise_total came out nan at ss_hot, with every spectrum point finite. Fix: the bench integrates the input-referred density itself with the trapezoid rule.
 
 **Low-frequency bump of the offset loop.** Once `ac` counted peaking from 10 kHz up (it had started at 100 MHz, see the measurement tests), the offset loop showed a 1.5 dB bump near 1 MHz at tt. The amplifier's two internal poles near 3 to 4 MHz sat too close to the 0.26 MHz crossover. Fix: 15 pF in place of 5.4 pF across the sense lines, which moves the crossover to 0.11 MHz and the bump to 0.65 dB.
 
-**Peaking at ss_cold.** At ss_cold the second tail had 0.08 V and the chain peaked 2.02 dB at 4.5 GHz. A wider second pair fixed the peaking but raised the noise at ss_hot from 2.26 to 2.40 uA, and more bleed current cut the ss_hot bandwidth to 4.69 GHz. Fix: the second-stage neutralisation capacitors went from 4 to 3.7 um (1.83 dB at ss_cold).
+**Peaking at ss_cold.** At ss_cold the second tail had 0.08 V and the chain peaked 2.02 dB at 4.5 GHz. A wider second pair fixed the peaking but raised the noise at ss_hot from 2.26 to 2.40 uA, and more bleed current cut the ss_hot bandwidth to 4.69 GHz. Fix: the second-stage neutralisation capacitors went from 4 to 3.7 um (1.83 dB at ss_cold), and to 3.5 um once the slicer's isolation uncovered more of the TIA's peaking (1.91 dB).
 
 ## Rows still missed
 
-**Bandwidth at ss_hot (4.85 GHz against 5 GHz).** rsil raises RF by 1.35 times at ss_hot and the transistors are slow, so the closed loop loses about a fifth of its typical bandwidth. Three attempts are recorded.
+**Bandwidth at ss_hot (4.88 GHz against 5 GHz).** rsil raises RF by 1.35 times at ss_hot and the transistors are slow, so the closed loop loses about a fifth of its typical bandwidth. Three attempts are recorded.
 
 1. Hand design with rsil loads and no neutralisation. The TIA alone with the detector reached 4.0 to 4.8 GHz at tt, and the output common mode fell too far at ss_hot.
 2. rppd loads, cmim neutralisation on both stages and a search over the stage sizes at tt on the whole chain. The chain reached 5.92 GHz at tt and 4.77 GHz at ss_hot.
