@@ -9,11 +9,9 @@ vpd vpd 0 {vpd}
 xdetector opt pd vpd photodiode
 xdummy 0 pd_dummy vpd photodiode
 
-* 100 uA chip reference, 25 uA test reference, each with a 1 Mohm source resistance
+* 100 uA chip reference with a 1 Mohm source resistance
 ibias vdd ibias 100u
 rbias vdd ibias 1meg
-itest vdd itest 25u
-ritest vdd itest 1meg
 
 xrx vdd 0 pd pd_dummy outp outn ibias itest test_en inj_p inj_n clk_slice q qb rx_top
 xload outp outn next_stage

@@ -5,6 +5,10 @@
 * no light in test mode
 vopt opt 0 dc 0
 
+* 25 uA test reference with a 1 Mohm source resistance
+itest vdd itest 25u
+ritest vdd itest 1meg
+
 * tester: 250 MHz clock with 20 ps edges, reset, test enable held high
 vclock clock_source 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)
 vreset reset_source 0 pwl(0 0 6n 0 6.02n {vdd})

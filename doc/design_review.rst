@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who saw only the specification and the plan. This table keeps each finding, what was changed, and the run that now covers it. A second reading of the plan added one case on the noise budget (row 13). Release numbers refer to the project's three releases.
+Before any circuit was designed, reviewers who saw only the specification and the plan worked concrete cases through it. This table keeps each finding, what was changed, and the run that now covers it. A second reading of the plan added one case on the noise budget (row 13). Release numbers refer to the project's three releases.
 
 .. list-table::
    :header-rows: 1

@@ -19,16 +19,16 @@ We started there and then moved to the real input admittance Y = s*Cp + s*Cj/(1 
 | RF | 880 ohm (rsil, 0.5 x 61.5 um) | drawn size |
 | Cj, Rs | 80 fF, 100 ohm | detector model |
 | Cp | about 60 fF | hand estimate: input pair Cgs 29 fF, neutralised Miller term 15 fF, wiring 9 fF, RF, canceller and injector about 8 fF |
-| stage 1 gain and pole | 2.6 (8.4 dB), 7.0 GHz | `stages` bench, tt |
-| stage 2 gain and pole | 1.7 (4.5 dB), 8.0 GHz | `stages` bench, tt |
+| stage 1 gain and pole | 2.6 (8.4 dB), 6.9 GHz | `stages` bench, tt |
+| stage 2 gain and pole | 1.7 (4.5 dB), 8.1 GHz | `stages` bench, tt |
 | A0 | 4.4 | product of the two |
 | w0 of the core as one pole | 2 pi x 3.7 GHz | 1/(1/p1 + 1/p2) |
 
-With C = Cj + Cp = 140 fF the lumped equations give zeta = 0.50 and wn = 2 pi x 5.2 GHz. Taken at face value that TIA, behind the 5.33 GHz transit pole, would give a chain of about 4 GHz. The chain simulated with the real admittance reaches 5.98 GHz, because Rs isolates part of Cj above a few GHz and the second stage pole adds phase that deepens the peaking. The first cut was therefore tuned on the whole chain (`ac` bench), with the detector model, the buffer and the next-stage load in place, never on the TIA alone.
+With C = Cj + Cp = 140 fF the lumped equations give zeta = 0.50 and wn = 2 pi x 5.2 GHz. Taken at face value that TIA, behind the 5.33 GHz transit pole, would give a chain of about 4 GHz. The chain simulated with the real admittance reaches 6.04 GHz, because Rs isolates part of Cj above a few GHz and the second stage pole adds phase that deepens the peaking. The first cut was therefore tuned on the whole chain (`ac` bench), with the detector model, the buffer and the next-stage load in place. Early sizing runs used the TIA with the detector and an approximate buffer load.
 
 ### Where the stage gain-bandwidth went
 
-The plan asks for 22 GHz of gain-bandwidth a stage. The first cut reaches 18.4 GHz in stage 1 and 13.4 GHz in stage 2 at tt (`stages` bench, schematic). Three measures got it there:
+The plan asks for 22 GHz of gain-bandwidth a stage. The first cut reaches 18.1 GHz in stage 1 and 13.6 GHz in stage 2 at tt (`stages` bench, schematic). Three measures got it there:
 
 - PMOS bleeders beside the rppd loads carry about 40% of each branch current, so a 390 ohm load stays under 0.3 V of drop while the pair runs near gm/Id = 7.
 - Cross-coupled cap_cmim neutralisation on both stages (4 x 4 um, about 25 fF, on the first, which is 1.6 times Cgd of the 32 um pair, and 3.5 x 3.5 um on the second). Neutralisation moved the TIA-only bandwidth from 4.8 to 5.5 GHz in the exploration runs.
@@ -38,15 +38,15 @@ Stage 2 is the weaker one, because it drives RF back into the input and the buff
 
 | corner | stage 1 gain, pole, GBW | stage 2 gain, pole, GBW | buffer gain, pole | tails (V) |
 |---|---|---|---|---|
-| tt | 8.4 dB, 7.0 GHz, 18.4 GHz | 4.5 dB, 8.0 GHz, 13.4 GHz | 4.1 dB, 9.2 GHz | 0.19, 0.18 |
-| ss_hot | 7.9 dB, 6.0 GHz, 15.0 GHz | 4.2 dB, 6.8 GHz, 10.9 GHz | 3.2 dB, 8.5 GHz | 0.15, 0.14 |
-| ss_cold | 10.0 dB, 5.8 GHz, 18.4 GHz | 3.1 dB, 7.2 GHz, 10.3 GHz | 4.9 dB, 8.5 GHz | 0.16, 0.08 |
+| tt | 8.4 dB, 6.9 GHz, 18.1 GHz | 4.5 dB, 8.1 GHz, 13.6 GHz | 4.1 dB, 11.5 GHz | 0.19, 0.18 |
+| ss_hot | 7.9 dB, 6.0 GHz, 14.9 GHz | 4.2 dB, 6.9 GHz, 11.2 GHz | 3.2 dB, 10.6 GHz | 0.15, 0.14 |
+| ss_cold | 10.0 dB, 5.8 GHz, 18.2 GHz | 3.1 dB, 7.3 GHz, 10.5 GHz | 4.8 dB, 10.5 GHz | 0.16, 0.08 |
 
-Figures from `make stages` (`signoff sim signoff/serlux.toml stages --corner C`) on the schematic. At ss_cold the second tail keeps only 0.08 V, below the plan's 0.15 V, and the chain peaks most there (1.83 dB).
+Figures from `make stages` (`signoff sim signoff/serlux.toml stages --corner C`) on the schematic. At ss_cold the second tail keeps only 0.08 V, below the plan's 0.15 V, and the chain peaks most there (1.91 dB).
 
 ## Buffer
 
-The CML buffer is an 18 um NMOS pair on a 1.9 mA tail with 260 ohm rppd loads. It gives 4.1 dB into the next stage, its pole sits at 9.2 GHz (`stages`, tt), and its input capacitance loads the TIA's second stage. The sense resistors of the canceller hang on its outputs through a 20 kohm head segment, so their substrate capacitance stays off the output. A 3 mA version reached 12.4 GHz, the plan's target, but the chain did not widen, because the TIA's own peaking then showed, and tt peaking rose to 1.3 dB.
+The CML buffer is an 18 um NMOS pair on a 1.9 mA tail with 260 ohm rppd loads. It gives 4.1 dB into the next stage, its pole sits at 11.5 GHz (`stages`, tt), and its input capacitance loads the TIA's second stage. The sense resistors of the canceller hang on its outputs through a 20 kohm head segment, and the slicer through 6 kohm, so neither loads the output at 10 Gb/s. A 3 mA version, tried before the slicer was isolated, reached 12.4 GHz but did not widen the chain, because the TIA's own peaking then showed.
 
 ## DC offset canceller
 
