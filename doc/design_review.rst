@@ -70,7 +70,7 @@ Before any circuit was designed, reviewers who saw only the specification and th
    * - 12
      - The test-mode run did not fit the CI time.
      - low
-     - Five corners at a few minutes each; planted faults aim at ``ac`` and ``offset``.
+     - One PRBS7 period a corner after a 32-bit training window; planted faults will aim at ``ac`` and ``offset``. Each corner still takes 5.6 to 6.1 minutes, over the 5-minute budget.
      - Run time of ``testmode`` recorded in the README.
    * - 13
      - Bleeder, load and second-stage noise were missing from the noise budget, which put ss_hot above 2 uA.

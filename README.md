@@ -19,20 +19,20 @@ Release 1 is the whole chain as first-cut transistors. Every figure below is fro
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|
 | transimpedance at 100 MHz | at least 56 | dBohm | 60.9 | 62.4 | 62.0 | 58.7 | 59.7 | `ac` |
-| 3-dB bandwidth | at least 5 | GHz | 5.98 | 4.85 | 5.78 | 6.14 | 5.01 | `ac` |
-| peaking | at most 2 | dB | 0.65 | 0.75 | 1.83 | 0.70 | 0.67 | `ac` |
+| 3-dB bandwidth | at least 5 | GHz | 6.04 | 4.88 | 5.84 | 6.24 | 5.04 | `ac` |
+| peaking | at most 2 | dB | 0.66 | 0.67 | 1.91 | 0.71 | 0.68 | `ac` |
 | low-frequency corner | at most 1 | MHz | 0.11 | 0.09 | 0.10 | 0.14 | 0.15 | `ac` |
-| eye height, 25 uA pp | at least 8 | mV | 24.1 | 24.0 | 29.1 | 19.3 | 21.0 | `eye` |
-| eye width, 25 uA pp | at least 0.6 | UI | 0.86 | 0.73 | 0.70 | 0.94 | 0.88 | `eye` |
-| input noise, 1 MHz to 7.5 GHz | at most 2 | uA | 1.89 | 2.25 | 1.78 | 1.89 | 2.21 | `noise` |
+| eye height, 25 uA pp | at least 8 | mV | 23.4 | 24.2 | 28.3 | 18.7 | 20.5 | `eye` |
+| eye width, 25 uA pp | at least 0.6 | UI | 0.86 | 0.73 | 0.70 | 0.94 | 0.87 | `eye` |
+| input noise, 1 MHz to 7.5 GHz | at most 2 | uA | 1.89 | 2.25 | 1.77 | 1.89 | 2.21 | `noise` |
 | test-mode errors in one PRBS7 period | at most 0 | errors | 0 | 0 | 0 | 0 | 0 | `testmode` |
 | bits compared | at least 127 | bits | 127 | 127 | 127 | 127 | 127 | `testmode` |
-| eye height, 12.5 uA pp (stretch) | at least 4 | mV | 12.0 | 12.0 | 14.6 | 9.6 | 10.5 | `eye_small` |
-| eye width, 12.5 uA pp (stretch) | at least 0.5 | UI | 0.83 | 0.69 | 0.67 | 0.91 | 0.83 | `eye_small` |
+| eye height, 12.5 uA pp (stretch) | at least 4 | mV | 11.7 | 12.1 | 14.3 | 9.3 | 10.3 | `eye_small` |
+| eye width, 12.5 uA pp (stretch) | at least 0.5 | UI | 0.83 | 0.69 | 0.67 | 0.91 | 0.82 | `eye_small` |
 | output offset, 30 mismatch samples at tt, worst | at most 10 | mV | 6.6 | | | | | `offset` |
 | supply power, test mode off | at most 28 | mW | 7.9 | | | | | `power` |
 
-The whole run took 7 minutes on 6 cores. Each `testmode` corner took 5 to 5.5 minutes of it (run in parallel). A single bench at one corner runs with `signoff sim signoff/serlux.toml BENCH --corner C`.
+In CI on 8 cores the spec check of `signoff run` took 7.5 minutes, and the whole of `.ci/run` 19 minutes. Each `testmode` corner took 5.6 to 6.1 minutes, run in parallel, which is over the plan's 5 minutes a corner. A single bench at one corner runs with `signoff sim signoff/serlux.toml BENCH --corner C`.
 
 ![Typical eye](doc/eye_tt.png)
 
