@@ -200,26 +200,22 @@ def test_offset_search_fails_on_lost_measure(tmp_path):
 
 
 def test_decision_count_sees_offset(tmp_path):
-    names = ["decision_errors", "held_decision_ok"]
     # a transparent comparator has no clock-to-q, so those measures may miss
-    timing = ("tqrise", "tqfall", "riseps", "fallps")
-    centred = run_deck(
-        BENCHES / "slicer_decision.sp",
-        tmp_path / "centred",
-        names,
-        swap={"slicer.spice": COMPARATOR.replace("{offset}", "0")},
-        may_fail=timing,
-    )
+    def decide(folder, offset):
+        return run_deck(
+            BENCHES / "slicer_decision.sp",
+            tmp_path / folder,
+            ["decision_errors", "held_decision_ok"],
+            swap={"slicer.spice": COMPARATOR.replace("{offset}", offset)},
+            may_fail=("tqrise", "tqfall", "riseps", "fallps"),
+        )
+
+    centred = decide("centred", "0")
     assert centred["decision_errors"] == 0
     assert centred["held_decision_ok"] == 1
-    shifted = run_deck(
-        BENCHES / "slicer_decision.sp",
-        tmp_path / "shifted",
-        names,
-        swap={"slicer.spice": COMPARATOR.replace("{offset}", "3m")},
-        may_fail=timing,
-    )
+
     # every +2 mV edge now reads low: five in the pattern
+    shifted = decide("shifted", "3m")
     assert shifted["decision_errors"] == 5
     assert shifted["held_decision_ok"] == 0
 

@@ -30,6 +30,10 @@ Each entry is a failure met while building Serlux, with its cause and the fix. F
 
 **Invisible end of the static step.** The PRBS seed 7'h7F starts with seven ones, so the step's end did not show on the pins. Fix: seed 7'h11.
 
+**Controller in Icarus.** `$isunknown` on a concatenation of nets returned true wrongly in Icarus 13. Fix: the bench tests `(^v) === 1'bx`. Icarus also refused a ternary of enum values assigned to an enum. Fix: an explicit `state_t'()` cast. `$finish` printed a line after the summary. Fix: `$stop(0)` and `$finish(0)` under `vvp -N`.
+
+**Slow controller deck.** The first d_cosim smoke deck took 372 s with a 10 ps step and a long standard-cell loop. Fix: a 500 ps step limit and a loop of one gate and one flop (28 s).
+
 ## Benches
 
 **Noise integral on a decade grid.** The noise figure moved with the number of points per decade (1.93, 2.03, 1.90 and 1.91 uA at tt for 20, 40, 100 and 200 points), because the last point of a decade grid does not fall on 7.5 GHz. Fix: a linear grid of 1 MHz steps that ends exactly at 7.5 GHz (1.89 uA).
@@ -59,3 +63,22 @@ Each entry is a failure met while building Serlux, with its cause and the fix. F
 The gain-bandwidth of each stage (13 to 19 GHz at tt against the plan's 22 GHz) is the limit. The next step is a faster second stage, for example a smaller pair driving RF through a lower load, and RF in rppd so that it does not rise at hot.
 
 **Noise at ss_hot and ff_hot (2.25 and 2.21 uA against 2 uA).** The input pair (26% of the noise power at tt), RF (14%), the first-stage bleeders (14%) and the first-stage loads (8%) dominate. Three attempts are recorded: the canceller's second pole moved from 29 to 3 MHz (tt from 2.03 to 1.89 uA on the final grid), longer bleeders (worse, see above), and a wider second pair with more bleed current (ss_hot 2.35 to 2.43 uA). More first-stage current, for a larger gm at the same load drop, is the next step.
+
+## Bench models and block benches
+
+**Detector responsivity sign.** Taken from the magnitude, the responsivity could not see a reversed photocurrent. Fix: the real part at 1 kHz, and a DC sign check in the test.
+
+**Stimulus file.** ngspice 45 rejects `pwl file=`, and the XSPICE file source sets no breakpoints, so the time step skipped the ramp corners. Fix: each stimulus is a generated subcircuit with one PWL source.
+
+**Closed-eye test.** A closed eye built from interference by the previous bit read +2 mV, because the pattern search found an open eye one bit later. Fix: the closed eye uses seeded random interference, and the one-bit latency case has its own test.
+
+**Noise plots in ngspice.** A one-point `.noise` sweep returned scalars that could not be indexed, and after `noise` the current plot is the integrated one, so printing the spectrum printed nothing. Fix: at least two points, and `setplot noise1` before reading the spectrum.
+
+**Slicer offset search.** `alterparam` with `reset` redrew the mismatch sample, and a `meas` at the stop time failed and kept its old value, so the bisection drifted to the window's edge. Fix: the input moves with `alter` on a source, it is sampled before the stop time, and any failed measure stops the run. A low q reads a few uV below zero, so the failed-measure test compares against -0.5.
+
+**Slicer static current.** Read 14 ns after the clock stopped, it showed 114 nA, which was the tail node still charging. Fix: it is read 1 us later (1.9 nA).
+
+**Injector bench source.** An ideal itest source drove the pin far above the rail once en cut the diode. Fix: the block bench's source has 50 mV of compliance, and the chain benches with test mode off leave the test reference off.
+
+**Control-script names.** A `foreach` variable named temp collided with the temp option. Fix: renamed. `let` results live in each analysis's own plot and are gone after the next one. Fix: each figure is printed right after its analysis.
+
