@@ -1,43 +1,58 @@
 # Serlux receiver front end
 SHELL := /bin/bash
-PYTHON ?= python3
 CONFIG := signoff/serlux.toml
+
+# The project's Python packages live in a virtual environment, since a distribution's
+# own python3 refuses pip installs (PEP 668). signoff runs the benches' post scripts as
+# python3 from PATH, so the environment goes first on PATH.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON ?= $(VENV)/bin/python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # pytest workers, one a core up to 8
 WORKERS ?= $(shell cores=$$(nproc); echo $$(( cores < 8 ? cores : 8 )))
 
-.PHONY: all test unit logic logic-model cosim flow layout layout-png signoff eye plots stages references crossed sensitivity datasheet-plots datasheet stimuli testmode-mismatch clean model-runs model-prbs15 model-prbs31 model-wander overload
+.PHONY: venv all test unit logic logic-model cosim flow layout layout-png signoff eye plots stages references crossed sensitivity datasheet-plots datasheet stimuli testmode-mismatch clean model-runs model-prbs15 model-prbs31 model-wander overload
 
 all: cosim layout
+
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # the project's whole test: unit tests, the controller's own bench, then sign-off
 test: unit logic cosim layout signoff
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q -n $(WORKERS) --dist worksteal tests
 
-logic:
+logic: venv
 	bash tests/controller/run.sh build/logic
 
 # the controller around the model fitted at tt, and its reset test, as signoff runs them
 logic-model: layout
 	signoff sim $(CONFIG) logic --corner tt --out build/signoff/logic
 
-cosim:
+cosim: venv
 	bash scripts/build_cosim.sh
 
 # controller through the stock OpenROAD flow into build/flow, figures on stdout
-flow:
+flow: venv
 	bash flow/run.sh build/flow
 
+# row_gate stands in for the spec check that signoff 1.6c stops on the locked bandwidth row (signoff/pending)
 signoff: cosim layout
 	signoff run $(CONFIG)
+	$(PYTHON) scripts/row_gate.py table build/signoff/serlux/spec/table.md
 	signoff run signoff/tia.toml
 
 # drawn TIA core, build/layout/tia.gds
-layout:
+layout: venv
 	rm -f build/layout/tia.gds
 	$(KLAYOUT_PYTHON) layout/tia.py
 
@@ -47,11 +62,15 @@ layout-png: layout
 # typical eye and its plot
 eye: layout
 	signoff sim $(CONFIG) eye --corner tt
-	$(PYTHON) scripts/plot_eye.py build/signoff/serlux.sim.eye/spec/eye/tt/eye.txt doc/eye_tt.png
+	$(PYTHON) scripts/plot_eye.py build/signoff/serlux.sim.eye/spec/eye/tt/eye.txt doc/eye_tt.png \
+	  --title "buffer output, 10 Gb/s PRBS7, 25 uA pp, tt (TIA core extracted)"
+	$(PYTHON) scripts/plot_eye.py build/signoff/serlux.sim.eye/spec/eye/tt/la_eye.txt doc/la_eye_tt.png --signal "v(outp) - v(outn)" \
+	  --title "limiting amplifier output, 10 Gb/s PRBS7, 25 uA pp, tt (TIA core extracted)"
 
-stimuli:
+stimuli: venv
 	$(PYTHON) scripts/prbs.py --seed 1 --rate 10e9 --edge 20e-12 --low 0 --high 0.5 --periods 3 --start 1e-9 --name prbs7_25u --out benches/stimuli/prbs7_25u.spice
 	$(PYTHON) scripts/prbs.py --seed 1 --rate 10e9 --edge 20e-12 --low 0.125 --high 0.375 --periods 3 --start 1e-9 --name prbs7_12u5 --out benches/stimuli/prbs7_12u5.spice
+	$(PYTHON) scripts/prbs.py --seed 1 --rate 10e9 --edge 20e-12 --low -0.02 --high 0.02 --periods 2 --start 1e-9 --name prbs7_40mv --out benches/stimuli/prbs7_40mv.spice
 
 clean:
 	rm -rf build
@@ -74,13 +93,13 @@ plots: layout eye
 
 # design aid: stage gains, poles and tail headroom, on the schematic since the drawn core's devices are renumbered
 CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
-stages:
+stages: venv
 	signoff sim $(CONFIG) stages --schematic --corner $(CORNERS) -j 5 --out build/signoff/stages
 
 # the bias reference 20% and 40% high and 20% low, schematic
-references:
+references: venv
 	for reference in 80u 120u 140u; do \
-	  signoff sim $(CONFIG) stages tia_loop startup --schematic --corner $(CORNERS) --at iref=$$reference -j 5 \
+	  signoff sim $(CONFIG) stages tia_loop startup la_limit --schematic --corner $(CORNERS) --at iref=$$reference -j 5 \
 	    --out build/signoff/reference_$$reference || exit 1; done
 
 # crossed corners of process, supply, temperature and passives, schematic
@@ -119,15 +138,19 @@ RUN_NETLIST ?= TIA core extracted
 SENSITIVITY_NAME ?= make sensitivity, TIA core extracted
 OVERLOAD_NAME ?= make overload, TIA core extracted
 LONG_NAME ?= make model-prbs15, model-prbs31 and model-wander on the model fitted with the TIA core extracted
-datasheet-plots:
+datasheet-plots: venv
 	$(PYTHON) scripts/plot_ac.py doc/ac_corners.png $(foreach corner,tt ss_hot ss_cold ff_cold ff_hot,$(corner)=$(RUN)/spec/ac/$(corner)/ac.txt) \
 	  --title "optical input to the next-stage input ($(RUN_NETLIST))"
 	$(PYTHON) scripts/plot_eye.py $(RUN)/spec/eye/tt/eye.txt doc/eye_tt.png --title "10 Gb/s PRBS7, 25 uA pp, tt ($(RUN_NETLIST))"
 	$(PYTHON) scripts/plot_eye.py $(RUN)/spec/eye/ss_hot/eye.txt doc/eye_ss_hot.png --title "10 Gb/s PRBS7, 25 uA pp, ss_hot ($(RUN_NETLIST))"
+	$(PYTHON) scripts/plot_eye.py $(RUN)/spec/eye/tt/la_eye.txt doc/la_eye_tt.png --signal "v(outp) - v(outn)" \
+	  --title "limiting amplifier output, 25 uA pp, tt ($(RUN_NETLIST))"
+	$(PYTHON) scripts/plot_eye.py $(RUN)/spec/eye/ss_hot/la_eye.txt doc/la_eye_ss_hot.png --signal "v(outp) - v(outn)" \
+	  --title "limiting amplifier output, 25 uA pp, ss_hot ($(RUN_NETLIST))"
 	$(PYTHON) scripts/plot_noise.py doc/noise_density.png tt=$(RUN)/spec/noise/tt/noise.txt ss_hot=$(RUN)/spec/noise/ss_hot/noise.txt \
 	  --title "input-referred noise density ($(RUN_NETLIST))"
 
-datasheet:
+datasheet: venv
 	@test -n "$(RUN_NAME)" || { echo "datasheet: give RUN_NAME, what the run in $(RUN) was"; exit 1; }
 	$(MAKE) --no-print-directory datasheet-plots RUN=$(RUN) RUN_NETLIST="$(RUN_NETLIST)"
 	$(PYTHON) scripts/datasheet.py $(RUN) "$(RUN_NAME)" --sensitivity $(SENSITIVITY_OUT) --sensitivity-name "$(SENSITIVITY_NAME)" \

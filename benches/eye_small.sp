@@ -1,4 +1,4 @@
-* Serlux eye_small: 10 Gb/s PRBS7 at 12.5 uA pp, differential at the next-stage input
+* Serlux eye_small: 10 Gb/s PRBS7 at 12.5 uA pp, differential at the buffer and limiting amplifier outputs
 .include ../spice/rx_top.spice
 .include common.sp
 .include quiet.sp
@@ -12,10 +12,11 @@ xsource opt prbs7_12u5
 .option klu
 
 .control
-save v(outp) v(outn)
+save v(xrx.bufp) v(xrx.bufn) v(outp) v(outn)
 * A 2 ps step limit read the eye within 0.2% of 1 ps (ss_hot and tt, schematic).
 * A 1 ps limit took about 25 minutes at ss_hot with the TIA core extracted.
 tran 2p 39n
-wrdata eye.txt v(outp)-v(outn)
+wrdata eye.txt v(xrx.bufp)-v(xrx.bufn)
+wrdata la_eye.txt v(outp)-v(outn)
 .endc
 .end

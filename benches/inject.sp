@@ -26,9 +26,9 @@ xinj_n inj_n inj_n_source vdd 0 sg13g2_buf_2
 .option klu
 
 .control
-save outp outn
+save xrx.bufp xrx.bufn
 tran 10p 45n 0 100p
-let vout = v(outp) - v(outn)
+let vout = v(xrx.bufp) - v(xrx.bufn)
 
 * The coupling capacitors and the offset canceller null a held level at DC, so each
 * level is read at the end of its hold against the idle level just before the first edge.

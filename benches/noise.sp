@@ -8,10 +8,10 @@ vopt opt 0 dc 0.25 ac 1
 .control
 * a missing output node must stop the run, since noise alone would take it as ground
 op
-let outputs = v(outp) - v(outn)
+let outputs = v(xrx.bufp) - v(xrx.bufn)
 
 * 1 MHz steps end exactly at 7.5 GHz; a decade grid moved the integral by 7%
-noise v(outp, outn) vopt lin 7500 1e6 7.5e9
+noise v(xrx.bufp, xrx.bufn) vopt lin 7500 1e6 7.5e9
 setplot noise1
 
 * trapezoid integral of the input-referred density, because ngspice's own

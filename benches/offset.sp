@@ -7,7 +7,7 @@ vopt opt 0 dc 0.25
 
 .control
 op
-let vos_mv = 1000*abs(v(outp) - v(outn))
+let vos_mv = 1000*abs(v(xrx.bufp) - v(xrx.bufn))
 let ea_input_mv = 1000*(v(xrx.xoffset.fp) - v(xrx.xoffset.fn))
 print vos_mv ea_input_mv
 .endc

@@ -12,8 +12,9 @@ vraise opt light {iavg/50u - 0.25}
 .option klu
 
 .control
-save v(outp) v(outn)
+save v(xrx.bufp) v(xrx.bufn) v(outp) v(outn)
 tran 2p 39n
-wrdata eye.txt v(outp)-v(outn)
+wrdata eye.txt v(xrx.bufp)-v(xrx.bufn)
+wrdata la_eye.txt v(outp)-v(outn)
 .endc
 .end

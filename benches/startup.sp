@@ -29,9 +29,10 @@ rgrid grid 0 1k
 .option klu
 
 .control
-save outp outn xrx.xtia.t1 xrx.xtia.t2
+save xrx.bufp xrx.bufn outp outn xrx.xtia.t1 xrx.xtia.t2
 tran 5n 30.004u
-let vout = v(outp) - v(outn)
+let vout = v(xrx.bufp) - v(xrx.bufn)
+let limited = v(outp) - v(outn)
 
 * output before the step, once the offset loop has settled, and 2 to 4 ns after it
 meas tran at_25us find vout at=25u
@@ -39,6 +40,13 @@ meas tran before avg vout from=29.99u to=30u
 meas tran after avg vout from=30.002u to=30.004u
 meas tran tail1_v find v(xrx.xtia.t1) at=30u
 meas tran tail2_v find v(xrx.xtia.t2) at=30u
+* the limiting amplifier's output must have settled by the step as well
+meas tran limited_25us find limited at=25u
+meas tran limited_before avg limited from=29.99u to=30u
+meas tran limited_after avg limited from=30.002u to=30.004u
+let la_offset_mv = 1000*limited_before
+let la_drift_mv = 1000*(limited_before - limited_25us)
+let la_step_mv = 1000*(limited_after - limited_before)
 let offset_mv = 1000*before
 let drift_mv = 1000*(before - at_25us)
 let zt = (after - before)/2e-6
@@ -56,6 +64,6 @@ else
     echo startup: no positive output step
   end
 end
-print zt_dbohm offset_mv drift_mv tail1_v tail2_v
+print zt_dbohm offset_mv drift_mv tail1_v tail2_v la_offset_mv la_drift_mv la_step_mv
 .endc
 .end

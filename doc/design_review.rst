@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any circuit was designed, reviewers who saw only the specification and the plan worked concrete cases through it. This table keeps each finding, what was changed, and the run that now covers it. A second reading of the plan added one case on the noise budget (row 13), a second round after release 1 added rows 14 to 19, and a third round after release 3, on the coupled second stage, added rows 20 to 24. Release numbers refer to the project's four releases.
+Before any circuit was designed, reviewers who saw only the specification and the plan worked concrete cases through it. This table keeps each finding, what was changed, and the run that now covers it. A second reading of the plan added one case on the noise budget (row 13), a second round after release 1 added rows 14 to 19, a third round after release 3, on the coupled second stage, added rows 20 to 24, and a fourth round after release 4, on the limiting amplifier, added rows 25 to 27. Release numbers refer to the project's five releases.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,18 @@ Before any circuit was designed, reviewers who saw only the specification and th
      - medium
      - The short ``inject`` bench starts from the idle split, holds ``inj_p`` alone and then ``inj_n`` alone for 20 ns each, and reads each level at the end of its hold against the idle level. Its row holds the smaller swing to at least 20 mV.
      - ``inject`` at every corner (row ``test_injection``), and the ``injector_disconnected`` fault aimed at it.
+   * - 25
+     - A 20 dB gain floor cannot turn the buffer's 17 mV inner eye at ss_hot into 200 mV, and the stage sums did not close: four equal poles give 0.43 of a stage's pole, so 5 GHz needs about 25 GHz of gain-bandwidth a stage.
+     - high
+     - Gain row of 24 dB at every corner and bandwidth row of 5 GHz (``la_ac``). The stages reach 11 to 18 GHz, so neither the bandwidth (3.16 to 3.33 GHz) nor the eye height at the amplifier's output (64 to 184 mV) is met, and the gain misses at ss_hot and ff_hot (23.5 and 21.2 dB) in the design kept for its eye. Five attempts are in doc/failures.md; the lines are listed as open.
+     - ``la_ac`` (``la_gain``, ``la_bandwidth``) at every corner; ``eye`` (``la_eye_height``, ``la_eye_width``) at every corner with the TIA core extracted; ``stages`` prints each stage's gain, pole and gain-bandwidth.
+   * - 26
+     - DC-coupled 7 dB stages put the next tail 70 to 160 mV into triode at ss_hot.
+     - high
+     - Every stage is AC-coupled through 1 pF cap_cmim, with 1.5 Mohm rhigh gate bias behind a 20 um head segment from a replica of its own stage, and the replica's lower device is a 10 kohm rppd so the gates sit at 0.99 to 1.01 V. No offset loop. At balance every tail keeps 62 mV or more and every pair 123 mV or more at the five corners, and in test mode the amplifier's operating point does not move.
+     - ``stages`` (``la_tail*_margin``, ``la_pair*_margin``, ``test_la_tail_margin``) at every corner and with the reference at 80 and 120 uA (``make references``); ``la_ac`` (``la_low_corner``) at every corner.
+   * - 27
+     - With DC-coupled gates a switched pair sits deep in triode and the limited swing is three times what is needed.
+     - medium
+     - The output stage's I*R is about 0.3 V, for 424 to 634 mV peak to peak differential. The coupled gates sit at the replica's level plus half the input swing, and every tail keeps at least 60 mV at the limited peak. The third stage's pair still falls 10 to 20 mV into triode at the limited peak at four corners; it is printed and recorded (doc/design.md).
+     - ``la_limit`` at every corner (``la_swing``, ``la_tail_margin``, each pair's margin printed), and with the reference at 80 and 120 uA (``make references``).

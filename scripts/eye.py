@@ -160,14 +160,32 @@ def parse_arguments(argv):
     parser.add_argument("--ui", type=float, required=True, help="bit period in s")
     parser.add_argument("--start", type=float, required=True, help="first time used, s, after settling")
     parser.add_argument("--bits", help="one period of the sent pattern (default: PRBS7)")
+    parser.add_argument("--also", action="append", default=[], metavar="PREFIX=FILE",
+                        help="another wrdata file of the same run, its figures printed with PREFIX; "
+                             "a relative FILE is taken in $SIGNOFF_DIR")
     arguments = parser.parse_args(argv)
     if not arguments.ui > 0:
         parser.error("--ui must be positive")
+    folder = os.environ.get("SIGNOFF_DIR")
     if arguments.file is None:
-        folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             parser.error("give the wrdata file or set SIGNOFF_DIR")
         arguments.file = os.path.join(folder, "eye.txt")
+
+    # the main file first, unprefixed
+    arguments.eyes = [("", arguments.file)]
+    for text in arguments.also:
+        prefix, separator, path = text.partition("=")
+        if not separator or not path or not prefix.replace("_", "").isalnum():
+            parser.error(f"--also takes PREFIX=FILE, not '{text}'")
+        if not os.path.isabs(path):
+            if not folder:
+                parser.error(f"set SIGNOFF_DIR for the relative file '{path}'")
+            path = os.path.join(folder, path)
+        arguments.eyes.append((prefix, path))
+    prefixes = [prefix for prefix, _ in arguments.eyes]
+    if len(set(prefixes)) != len(prefixes):
+        parser.error("each file needs a prefix of its own")
     return arguments
 
 
@@ -176,13 +194,21 @@ def main(argv=None):
     try:
         # Any seed gives a cyclic shift of the same PRBS7, and every shift is tried.
         pattern = read_pattern(arguments.bits) if arguments.bits else prbs.prbs7(1, prbs.LENGTH)
-        times, values = read_wrdata(arguments.file)
-        height, width = measure(times, values, arguments.ui, arguments.start, pattern)
+        results = []
+        for prefix, path in arguments.eyes:
+            times, values = read_wrdata(path)
+            try:
+                results.append((prefix, measure(times, values, arguments.ui, arguments.start, pattern)))
+            except EyeError as error:
+                raise EyeError(f"{path}: {error}")
     except EyeError as error:
         print(f"eye.py: {error}", file=sys.stderr)
         return 1
-    print(f"height_mv = {height * 1e3:.4f}")
-    print(f"width_ui = {width:.4f}")
+
+    # nothing is printed unless every file was read
+    for prefix, (height, width) in results:
+        print(f"{prefix}height_mv = {height * 1e3:.4f}")
+        print(f"{prefix}width_ui = {width:.4f}")
     return 0
 
 

@@ -19,7 +19,7 @@ import tia_loop  # noqa: E402
 
 PHOTODIODE = "benches/models/photodiode.spice"
 COMMON = "benches/common.sp"
-SURROUNDINGS = ["spice/bias.spice", "spice/cml_buffer.spice", "spice/dc_offset.spice",
+SURROUNDINGS = ["spice/bias.spice", "spice/cml_buffer.spice", "spice/dc_offset.spice", "spice/limiting_amp.spice",
                 "spice/test_injector.spice", "spice/slicer.spice", "benches/common.sp", "benches/quiet.sp"]
 TOP = "spice/rx_top.spice"
 
@@ -34,7 +34,7 @@ PROBES = [("input", "v(pd) - v(pd_dummy)"),
           ("coupling", "v(xrx.xtia.d1p) - v(xrx.xtia.d1n) - v(xrx.xtia.g2p) + v(xrx.xtia.g2n)"),
           ("adjust", "v(xrx.adjp) - v(xrx.adjn)"),
           ("tia", "v(xrx.tiap) - v(xrx.tian)"),
-          ("buffer", "v(outp) - v(outn)"),
+          ("buffer", "v(xrx.bufp) - v(xrx.bufn)"),
           ("offset", "i(v.xrx.voffsetp) - i(v.xrx.voffsetn)")]
 DATA = "model_probes.txt"
 

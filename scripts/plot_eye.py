@@ -21,6 +21,7 @@ def main():
     parser.add_argument("--ui", type=float, default=100e-12)
     parser.add_argument("--start", type=float, default=14e-9)
     parser.add_argument("--title", default="10 Gb/s PRBS7, 25 uA pp, tt (TIA core extracted)")
+    parser.add_argument("--signal", default="v(bufp) - v(bufn)", help="what the file holds, for the axis label")
     args = parser.parse_args()
 
     times, values = eye.read_wrdata(args.file)
@@ -35,7 +36,7 @@ def main():
     for index in range(traces):
         axes.plot(phase, 1000 * resampled[index * span:(index + 1) * span], color="tab:blue", linewidth=0.4, alpha=0.35)
     axes.set_xlabel("time (UI)")
-    axes.set_ylabel("v(outp) - v(outn) (mV)")
+    axes.set_ylabel(f"{args.signal} (mV)")
     axes.set_title(args.title)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

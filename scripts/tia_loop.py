@@ -12,7 +12,7 @@ import loop_gain  # noqa: E402
 FEEDBACK = [("outp", "inn", "a"), ("outn", "inp", "b")]
 
 # leaves around the TIA, their schematics as the project keeps them
-SURROUNDINGS = ["spice/bias.spice", "spice/cml_buffer.spice", "spice/dc_offset.spice",
+SURROUNDINGS = ["spice/bias.spice", "spice/cml_buffer.spice", "spice/dc_offset.spice", "spice/limiting_amp.spice",
                 "spice/test_injector.spice", "spice/slicer.spice", "spice/rx_top.spice",
                 "benches/common.sp", "benches/quiet.sp"]
 

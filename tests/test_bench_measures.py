@@ -82,10 +82,14 @@ INVERTED = dict(PEAKED, inverted=True)
 DOUBLED = shunt_peaked(2e3, 0.71, 10e-15, 2e3)
 
 
+def inside_rx(lines):
+    """The benches read the buffer output inside the top level, as v(xrx.bufp) and v(xrx.bufn)."""
+    return "\n".join(["vopt opt 0 dc 0.25 ac 1", "xrx opt rx", ".subckt rx opt"] + lines + [".ends"])
+
+
 def ac_netlist(case):
-    positive, negative = ("outn", "outp") if case["inverted"] else ("outp", "outn")
+    positive, negative = ("bufn", "bufp") if case["inverted"] else ("bufp", "bufn")
     lines = [
-        "vopt opt 0 dc 0.25 ac 1",
         f"gphoto 0 load opt 0 {RESPONSIVITY}",
         f"rload load peak {case['resistance']}",
         f"lpeak peak 0 {case['inductance']}",
@@ -117,7 +121,7 @@ def ac_netlist(case):
         if case["shunt_inductance"] is not None:
             lines.append(f"lshunt shunt 0 {case['shunt_inductance']}")
     lines.append(f"vquiet {negative} 0 0")
-    return "\n".join(lines)
+    return inside_rx(lines)
 
 
 def ac_transfer(case, frequency):
@@ -259,15 +263,14 @@ def test_ac_bandwidth_ends_at_first_fall(tmp_path):
 
 def noise_netlist(resistance, differential=False):
     lines = [
-        "vopt opt 0 dc 0.25 ac 1",
-        f"gplus 0 outp opt 0 {RESPONSIVITY}",
-        f"rplus outp 0 {resistance}",
+        f"gplus 0 bufp opt 0 {RESPONSIVITY}",
+        f"rplus bufp 0 {resistance}",
     ]
     if differential:
-        lines += [f"gminus outn 0 opt 0 {RESPONSIVITY}", f"rminus outn 0 {resistance}"]
+        lines += [f"gminus bufn 0 opt 0 {RESPONSIVITY}", f"rminus bufn 0 {resistance}"]
     else:
-        lines.append("vquiet outn 0 0")
-    return "\n".join(lines)
+        lines.append("vquiet bufn 0 0")
+    return inside_rx(lines)
 
 
 def thermal_ua(resistance):
@@ -292,16 +295,16 @@ def test_noise_reads_both_outputs(tmp_path):
     assert measured["in_rms_ua"] == pytest.approx(thermal_ua(2e3), rel=0.01)
 
 
-# offset: outputs set from vopt, canceller inputs on a 4:1 divider inside xrx.xoffset
+# offset: buffer outputs set from vopt, canceller inputs on a 4:1 divider inside xrx.xoffset
 
 def offset_netlist(positive_mv, negative_mv, tap="fp"):
     return f"""vopt opt 0 dc 0.25
+xrx opt sense
+.subckt sense opt
 vcommon common 0 0.6
-eplus outp common opt 0 {positive_mv / 250}
-eminus outn common opt 0 {negative_mv / 250}
-xrx outp outn sense
-.subckt sense outp outn
-xoffset outp outn divider
+eplus bufp common opt 0 {positive_mv / 250}
+eminus bufn common opt 0 {negative_mv / 250}
+xoffset bufp bufn divider
 .ends
 .subckt divider inp inn
 rtopp inp {tap} 3k
@@ -331,7 +334,7 @@ def test_offset_without_canceller_node_fails(tmp_path):
     ("noise", noise_netlist(1e3, differential=True), "in_rms_ua"),
     ("offset", offset_netlist(3.7, 0.0), "vos_mv"),
 ], ids=["ac", "noise", "offset"])
-@pytest.mark.parametrize("node", ["outp", "outn"])
+@pytest.mark.parametrize("node", ["bufp", "bufn"])
 def test_missing_output_node_fails(tmp_path, bench, circuit, figure, node):
     _, output = simulate(tmp_path, bench, re.sub(rf"\b{node}\b", "spare", circuit))
     assert "rror" in output, output
@@ -341,7 +344,8 @@ def test_missing_output_node_fails(tmp_path, bench, circuit, figure, node):
 # tia_ac reuses the ac measures on the drawn core
 
 def test_tia_ac_measures_are_those_of_ac():
-    ac = control_block("ac").splitlines()
+    # the chain reads the buffer inside the top level, tia_ac reads the buffer it instantiates
+    ac = control_block("ac").replace("v(xrx.bufp)", "v(outp)").replace("v(xrx.bufn)", "v(outn)").splitlines()
     tia = control_block("tia_ac").splitlines()
     assert [line for line in tia if line not in ac] == []
     assert "print bw_ghz" in tia and "meas ac f_high when zn=-3 fall=1 from=100e6 to=30e9" in tia

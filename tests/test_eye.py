@@ -279,3 +279,54 @@ def test_no_crossings_fails(tmp_path):
     path = tmp_path / "eye.txt"
     write_wrdata(path, times, 5e-3 + 1e-3 * numpy.sin(times / 1e-9), extra=0)
     fails(run(str(path), "--ui", str(UI), "--start", str(START)), "never crosses")
+
+
+def test_second_file_with_its_prefix(tmp_path):
+    """The buffer's small eye and the limiting amplifier's large one, read in one call."""
+    one, zero, _, _ = isi_case(10e-3, 2e-3, 2e-3)
+    small = tmp_path / "eye.txt"
+    write_wrdata(small, *waveform(levels_with_isi(sent(), one, zero), 40e-12))
+    large = tmp_path / "la_eye.txt"
+    write_wrdata(large, *waveform(levels_with_isi(sent(), 20 * one, 20 * zero), 20e-12), seed=3)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = run("--ui", str(UI), "--start", str(START), "--also", "la_=la_eye.txt", env=env)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(values) == ["height_mv", "width_ui", "la_height_mv", "la_width_ui"]
+    assert float(values["height_mv"]) == pytest.approx(16.0, rel=0.02)
+    assert float(values["la_height_mv"]) == pytest.approx(320.0, rel=0.02)
+    assert float(values["width_ui"]) == pytest.approx(0.96, rel=0.005)
+    assert float(values["la_width_ui"]) == pytest.approx(0.98, rel=0.005)
+
+
+def test_second_file_inverted_reads_closed(tmp_path):
+    one, zero, _, _ = isi_case(10e-3, 2e-3, 2e-3)
+    good = tmp_path / "eye.txt"
+    write_wrdata(good, *waveform(levels_with_isi(sent(), one, zero), 40e-12))
+    inverted = tmp_path / "la_eye.txt"
+    write_wrdata(inverted, *waveform(-levels_with_isi(sent(), one, zero), 40e-12))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = run("--ui", str(UI), "--start", str(START), "--also", "la_=la_eye.txt", env=env)
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["height_mv"]) > 15
+    assert float(values["la_height_mv"]) <= 0
+
+
+def test_missing_second_file_prints_nothing(tmp_path):
+    good_file(tmp_path)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    fails(run("--ui", str(UI), "--start", str(START), "--also", "la_=la_eye.txt", env=env), "cannot read")
+
+
+def test_garbled_second_file_prints_nothing(tmp_path):
+    good_file(tmp_path)
+    (tmp_path / "la_eye.txt").write_text(" 1.0e-12 2.0e-3 \n 2.0e-12 abc \n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    fails(run("--ui", str(UI), "--start", str(START), "--also", "la_=la_eye.txt", env=env), "not a number")
+
+
+def test_second_file_needs_a_prefix(tmp_path):
+    path = good_file(tmp_path)
+    result = run(str(path), "--ui", str(UI), "--start", str(START), "--also", str(path))
+    assert result.returncode != 0
+    assert "PREFIX=FILE" in result.stderr

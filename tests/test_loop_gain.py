@@ -247,7 +247,7 @@ ga_{side} 0 a_{side} f_{other} f_{side} {gain / 2e3}
 ra_{side} a_{side} 0 1k
 ca_{side} a_{side} 0 {1 / (2 * math.pi * 1e3 * AMPLIFIER_POLE_HZ)}
 eo_{side} src_{side} 0 a_{side} 0 1
-ro_{side} src_{side} out{side} {OUTPUT_OHM}""")
+ro_{side} src_{side} buf{side} {OUTPUT_OHM}""")
     return "\n".join(sides)
 
 

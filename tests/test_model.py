@@ -355,7 +355,7 @@ def test_detector_values_from_the_bench_model():
 def test_probed_top_moves_only_the_canceller_outputs():
     text = open(os.path.join(ROOT, model_fit.TOP)).read()
     probed = model_fit.probed_top(text)
-    assert "xoffset vdd vss outp outn offsetp offsetn vbn dc_offset" in probed
+    assert "xoffset vdd vss bufp bufn offsetp offsetn vbn dc_offset" in probed
     assert "voffsetp offsetp adjp 0" in probed and "voffsetn offsetn adjn 0" in probed
     assert "xtia vdd vss pd pd_dummy tiap tian vbn adjp adjn tia" in probed
     with pytest.raises(model_fit.FitError):
@@ -364,8 +364,8 @@ def test_probed_top_moves_only_the_canceller_outputs():
 
 def test_probed_top_refuses_the_canceller_at_the_inputs():
     text = open(os.path.join(ROOT, model_fit.TOP)).read()
-    old = text.replace("xoffset vdd vss outp outn adjp adjn vbn dc_offset",
-                       "xoffset vdd vss outp outn pd pd_dummy vbn dc_offset")
+    old = text.replace("xoffset vdd vss bufp bufn adjp adjn vbn dc_offset",
+                       "xoffset vdd vss bufp bufn pd pd_dummy vbn dc_offset")
     assert old != text
     with pytest.raises(model_fit.FitError):
         model_fit.probed_top(old)

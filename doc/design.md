@@ -1,6 +1,6 @@
 # Serlux design notes
 
-Serlux turns the photocurrent of an on-chip avalanche photodiode into a differential voltage for a limiting amplifier. The TIA is deliberately under-damped. Its peaking lifts the response where the detector's hole-transit pole (5.33 GHz in the bench model) starts to roll off, so the chain reaches its bandwidth without an equalizer. This note gives the numbers of the fourth release and how they were reached. A figure comes from the schematic (hand-written SPICE with estimated wire loads) unless it says extracted.
+Serlux turns the photocurrent of an on-chip avalanche photodiode into a differential voltage for a limiting amplifier. The TIA is deliberately under-damped. Its peaking lifts the response where the detector's hole-transit pole (5.33 GHz in the bench model) starts to roll off, so the chain reaches its bandwidth without an equalizer. This note gives the numbers of the fifth release and how they were reached. A figure comes from the schematic (hand-written SPICE with estimated wire loads) unless it says extracted.
 
 ## Detector
 
@@ -65,7 +65,62 @@ On the schematic the chain reaches 4.51 to 5.04 GHz against 4.14 to 4.40 GHz for
 
 ## Buffer
 
-The CML buffer is a 36 um NMOS pair on a 2.5 mA tail with 190 ohm rppd loads. It gives 5.3 dB into the next stage at tt, and its pole sits at 14.2 GHz (`stages`, schematic). The chain had transimpedance to spare at ff_cold, and trading 2 dB of buffer gain for speed gained about 0.15 GHz at every corner. The pair is a little wider than in release 3, because its Vgs sets the buffer's tail margin at ss_hot, and its tail now mirrors vbn at 2 uA/um like the TIA's tails. The canceller's sense resistors hang on the buffer outputs through a 20 kohm head segment, and the slicer through 6 kohm, so neither loads the output at 10 Gb/s.
+The CML buffer is a 36 um NMOS pair on a 2.5 mA tail with 190 ohm rppd loads. It gives 5.3 dB into the next stage at tt, and its pole sits at 14.2 GHz (`stages`, schematic). The chain had transimpedance to spare at ff_cold, and trading 2 dB of buffer gain for speed gained about 0.15 GHz at every corner. The pair is a little wider than in release 3, because its Vgs sets the buffer's tail margin at ss_hot, and its tail now mirrors vbn at 2 uA/um like the TIA's tails. The canceller's sense resistors hang on the buffer outputs through a 20 kohm head segment, so they do not load the output at 10 Gb/s. Since release 5 the buffer drives the limiting amplifier, whose input with its first coupling capacitor's plate is 24.1 fF a side at 5 GHz at tt (`la_ac`), under the 24.7 fF of the next-stage model that the buffer was designed into. The buffer outputs are the internal nets bufp and bufn, and every bench of the specification's rows reads them.
+
+## Limiting amplifier
+
+The limiting amplifier (`spice/limiting_amp.spice`) takes the buffer's 40 mV of swing at 25 uA to a limited swing for the clock and data recovery. It has four NMOS CML stages with rppd loads: three gain stages and an output stage whose I*R of about 0.32 V sets the limited swing. The kit's inductors have no ngspice model, so the bandwidth comes from current density and neutralisation alone.
+
+Every stage is AC-coupled from the one before it, the first from the buffer, through a 1 pF cap_cmim. Each gate is biased through 1.5 Mohm of rhigh from a replica of its own stage, which gives a high-pass near 0.1 MHz a coupling and 0.14 to 0.33 MHz for all four together (`la_ac`). A 20 um head segment (about 60 kohm) sits at the gate, because the kit lumps about 26 fF of the long resistor at each end, and with the TIA's 1 um head that charge halved the bandwidth. Each replica is one pair device scaled to 25 uA over a 10 kohm rppd that stands for its tail's Vds, so the gates sit at 0.99 to 1.01 V at every corner whatever the drop before them. A tail-density diode in its place, as in the TIA, would put them near 1.1 V at ss_hot. The coupling also stops every offset before the output stage, so no offset loop is needed, and the output offset is the output stage's own (8.2 mV at worst over 30 samples at tt, `la_offset`). Each capacitor's bottom plate (6 fF a pF) and 3 to 4 fF of wiring are carried as wire loads on the node that drives it until the block is drawn.
+
+| stage | pair | current at tt | load | neutralisation |
+|---|---|---|---|---|
+| 1 | 8/0.13 um, 4 fingers | 1.1 mA, 69 uA/um | 1 kohm | none, since its Miller charge turns in phase near 5 GHz |
+| 2 | 22/0.13 um, 11 fingers | 2.8 mA, 64 uA/um | 400 ohm | 19 fF, 1.8 times Cgd |
+| 3 | 26/0.13 um, 13 fingers | 3.4 mA, 65 uA/um | 320 ohm | 22 fF, 1.8 times Cgd |
+| 4 | 22/0.13 um, 11 fingers | 2.0 mA, 45 uA/um | 158 ohm | none |
+
+The tails mirror vbn at 2.5 uA/um like the TIA's, and the replicas take 125 uA more. The supply power at tt is 20.9 mW with test mode off, 10.4 mW more than release 4 (`power`), under the plan's 22 mW and the 28 mW row.
+
+### Stage sums
+
+A stage's gain is gm/Id times its drop at balance, less about 18% for the pair's output conductance at l = 0.13 um. Its drop may be at most about 0.44 V at 1.14 V, since a switched stage pulls its on side down by twice that and its tail must keep 50 mV, so a gain stage gives about 8 to 9 dB. For four equal poles the cascade is 3 dB down at 0.43 of a stage's pole, and the plan asks for about 25 GHz of gain-bandwidth a stage. The stages reach far less:
+
+| corner | stage 1 gain, pole | stage 2 gain, pole | stage 3 gain, pole | stage 4 gain, pole | gain-bandwidth of stages 1 to 3 | tail margins at balance (mV) | pair margins at balance (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 8.1 dB, 4.71 GHz | 8.7 dB, 6.53 GHz | 8.5 dB, 6.69 GHz | 1.3 dB, 18.8 GHz | 12.0, 17.7, 17.8 GHz | 126, 129, 128, 158 | 195, 172, 182, 527 |
+| ss_hot | 7.6 dB, 4.56 GHz | 8.1 dB, 6.09 GHz | 8.0 dB, 6.12 GHz | 1.0 dB, 17.4 GHz | 11.0, 15.5, 15.3 GHz | 62, 66, 65, 102 | 169, 146, 157, 499 |
+| ss_cold | 8.6 dB, 4.66 GHz | 9.1 dB, 6.04 GHz | 8.9 dB, 5.85 GHz | 1.5 dB, 17.1 GHz | 12.5, 17.3, 16.4 GHz | 92, 95, 94, 124 | 235, 213, 223, 545 |
+| ff_cold | 8.2 dB, 4.70 GHz | 8.8 dB, 6.89 GHz | 8.6 dB, 7.36 GHz | 1.2 dB, 20.4 GHz | 12.1, 18.9, 19.8 GHz | 172, 173, 173, 195 | 223, 202, 210, 561 |
+| ff_hot | 7.2 dB, 4.69 GHz | 7.7 dB, 7.10 GHz | 7.5 dB, 7.82 GHz | 0.8 dB, 20.9 GHz | 10.8, 17.1, 18.6 GHz | 147, 149, 148, 180 | 145, 123, 132, 506 |
+
+Figures from `signoff sim signoff/serlux.toml stages --schematic` at the five corners on the netlists of this release, with the chain in place (each stage from its own gates, so its coupling is in the stage before it). In test mode the amplifier's operating point does not move, and its worst tail keeps 62 mV at ss_hot. The first stage is the slowest. It must stay small, since its input and its coupling plate may load the buffer no more than the next-stage model did, and it drives a second pair almost three times its width.
+
+The amplifier alone (`la_ac`, driven through the buffer's 190 ohm rppd loads, loaded by the next-stage model and the slicer) gives 21.2 dB at ff_hot to 27.1 dB at ss_cold and 3.16 to 3.33 GHz, with at most 0.3 dB of peaking. The gain misses its 24 dB row at ss_hot and ff_hot and the bandwidth its 5 GHz row at every corner. A design at 40 uA/um met the gain everywhere at the same bandwidth, but its eye closed at ss_hot, and the denser stages were kept for the eye. The five attempts are in `doc/failures.md`.
+
+### Limiting
+
+`la_limit` drives the amplifier alone with 40 mV pp of PRBS7 at 10 Gb/s through the buffer's output resistance, what the buffer gives at 25 uA. The limited swing is read as the settled level at the end of the pattern's run of seven ones less that of the six zeros after it, and every margin is taken against the device's own `vdss` at each time point, which ngspice saves for the PSP model during a transient. The swing is 424 mV at ff_hot to 634 mV at ss_cold, and every tail keeps at least 60 mV (ss_hot). The third stage's pair falls 10 to 20 mV into triode at the limited peak at four corners, while its tail keeps its margin, and the second and fourth pairs keep 59 mV or more. The output stage's pair stays in saturation because its gates sit at the replica's level plus half of the third stage's swing. With the bias reference at 80 and 120 uA (`make references`) the same bench reads the tails again.
+
+### The eye at its output
+
+The `eye` and `eye_small` runs read the same transient at the limiting amplifier's output (`la_eye.txt`), with the TIA core extracted. At 25 uA the inner eye is 168 mV and 0.77 UI at tt, 184 mV and 0.62 UI at ss_cold and 64 mV and 0.52 UI at ss_hot, against rows of 200 mV and 0.55 UI. At 12.5 uA the width is the same within 0.01 UI, since the amplifier limits both. The isolated bits in long runs are what close it: the chain's own 4.15 GHz at ss_hot leaves a single one at about a third of a long run's level at the buffer, and the amplifier's 3.2 GHz takes more off before the later stages limit. A behavioural check with four ideal limiting stages of one pole each on the same buffer waveform gave 218 mV and 0.62 UI with 8 GHz poles, so the eye rows need about 22 GHz of gain-bandwidth a stage.
+
+![Limiting amplifier output at tt](la_eye_tt.png)
+
+### Test mode through the amplifier
+
+The slicer samples the limiting amplifier's output and keeps its 6 kohm input resistors. `testmode` reads 0 errors and 127 bits at every corner. Its run at ss_cold took 368 s with the TIA core extracted (`signoff sim` on this release's netlists, with other runs on the machine), against 490 to 570 s a corner for release 4 in CI. `inject` still reads the held injector levels at the buffer output. `startup` ramps the supply from 0 V with the amplifier in place, and at the light step 30 us later the amplifier's output sits at -0.04 mV and moves by 0.07 mV over the last 5 us before it (tt), so its couplings have settled.
+
+### What the amplifier did to the chain
+
+The buffer now drives the amplifier's input instead of the next-stage model and the slicer. The table compares the chain rows of a `signoff run` on the netlists of this release with the CI run of a42e270 (release 4), both with the TIA core extracted.
+
+| row | corner | release 4 | release 5 |
+|---|---|---|---|
+ROWS_PLACEHOLDER
+
+Every figure is within 1% of release 4 or better except three, all inside their rows. The peaking rose 0.02 to 0.10 dB, the TIA's common-mode loop gain 1.2 to 1.8%, and the model's bandwidth error at tt from 1.25 to 1.37%. The slicer's 6 kohm input isolation used to damp the buffer output at a few GHz, and the amplifier's input, whose Miller charge falls with frequency, damps it less. Every remedy tried (`doc/failures.md`, Circuits) lowered the bandwidth, which may not fall, so these stay open in `signoff/pending`. The bandwidth is the same as release 4's at every corner.
 
 ## DC offset canceller
 

@@ -38,6 +38,16 @@ Each entry is a failure met while building Serlux, with its cause and the fix. F
 
 **Long steering tails carried five times their current.** A 4 by 2 um tail mirrored from vbn carried 10.7 uA where the width ratio gave 2 uA, and the drop on the adj resistors pulled the second-stage gates down until the second tail fell into triode (bandwidth 2.2 GHz at ss_cold). Fix: the tails' size was read from an operating point of the device alone, not from the ratio.
 
+**Gate-bias resistors loading the limiting amplifier.** The first cut of the limiting amplifier copied the TIA's 1 um head segments onto its 1.5 Mohm gate-bias resistors. The kit lumps about 26 fF of such a resistor's body at each end, and behind 3 kohm of head that charge sat on each gate up to about 2 GHz, so each stage rolled off slowly from 0.5 GHz and the amplifier reached only 2.05 GHz at tt. Fix: 20 um heads (about 60 kohm), which move the doublet under the band. The same stages then reached 3.2 GHz.
+
+**Replica gate bias above the supply.** A replica like the TIA's, one pair device over a tail-density diode, puts the gates at the pair's Vgs (0.74 V at 40 uA/um, ss_hot) plus the diode's 0.36 V, 1.1 V, which the PMOS feed cannot reach at 1.14 V. Fix: the replica's lower device is a 10 kohm rppd, which stands for the tail's Vds at 0.25 V. The gates then sit at 0.99 to 1.01 V, and every tail keeps 60 mV or more at every corner at balance and at the limited peak.
+
+**Neutralising the limiting amplifier's first pair.** Cross-coupled capacitors on the first pair raised its input capacitance at 5 GHz instead of lowering it, because the stage's own gain has rolled off and turned in phase there, and the buffer then peaked 0.2 dB more. The first pair is left without them. On the later stages 2.5 times Cgd peaked the amplifier 3.4 dB near 2.4 GHz at ss_cold and 4 times peaked it 10 to 17 dB, so they carry 1.8 times.
+
+**Limiting amplifier eye closed at ss_hot.** Stages at 39 to 40 uA/um met the 24 dB gain row at every corner but closed the eye at the limiting amplifier's output at ss_hot (-57 mV, 0.18 UI; the amplifier alone driven by the buffer waveform of the `eye` run). Their swings were far larger than the next stage needs and the long runs were not limited until the output stage, so the isolated bits came out late and small. Fix: the second and third stages at 64 to 65 uA/um with smaller loads (64 mV and 0.52 UI at ss_hot), at the cost of the gain row at ss_hot and ff_hot (see Rows still missed).
+
+**Chain peaking rose when the slicer left the buffer output.** The slicer's 6 kohm input isolation put a frequency-dependent damping on the buffer output (about 0.15 mS near 3 GHz and some 30 fF below 1 GHz). With the slicer on the limiting amplifier's output the chain peaked 1.905 dB at ss_hot against 1.845 dB, with the bandwidth unchanged. Four remedies were tried with `ac` at the five corners. The same 6 kohm and 35 fF kept on the buffer output gave 1.67 dB at ss_hot, and with 12 kohm 1.79 dB, but the bandwidth fell 0.4 to 1.4%. A series resistor of 300 ohm to 1 kohm at the amplifier's input damped it as well but took the amplifier from 3.25 to 2.5 to 2.8 GHz. A neutralised first pair raised the peaking, and a faster buffer with the damping brought the bandwidth back and the peaking up with it. Since the bandwidth rows may not fall, none was kept, and the peaking stays 0.02 to 0.10 dB above release 4's, inside its 2 dB row (listed as open).
+
 ## Controller
 
 **Clock on an adc_bridge window.** A 0.5 to 0.7 V window put x on clk, which Icarus took as two rising edges. Fix: equal thresholds at 0.6 V.
@@ -112,6 +122,18 @@ Release 4 AC-coupled the second stage and biased it from a replica, so the secon
 11. The bias density lowered (2 uA/um in every tail, later 2.5 uA/um), which gave the first tail and the buffer's tail 20 to 28 mV at ss_hot, then lower buffer loads (190 ohm) and a larger input neutralisation (8.6 fF). The schematic reached 4.66 to 5.13 GHz with 1.50 to 1.81 uA and every margin at 45 mV or more. This is the design kept. With xn1 at 3 um it reached 4.69 GHz at ss_hot and ff_hot, but the peaking at ss_hot rose to 1.8 dB before any wiring.
 
 The coupling gained about 0.5 GHz over release 3 on the schematic, and a little more came from the buffer. The chain is still short of 5 GHz at ss_hot and ff_hot on the schematic, so the row stays open. Release 3's limit, the second tail's headroom, is gone, and the first tail and the buffer's tail, which sit at the output common mode less a Vgs, now set how far drop2 and the core gain can go.
+
+Release 4 ended with these eleven attempts, and the lock now holds `bandwidth` and `tia_bandwidth` out of reach with three attempts' records each. Both rows still fail and are printed with their best figures (4.15 GHz at ss_hot to 4.75 GHz at ff_cold for the chain, 4.29 GHz at ss_hot for the core alone, both extracted). The limiting amplifier of release 5 sits behind the buffer and leaves both unchanged.
+
+**Limiting amplifier (gain 24 dB and bandwidth 5 GHz at every corner, eye at its output 200 mV and 0.55 UI).** The plan asks for three 8 dB stages and an output stage near unity at about 25 GHz of gain-bandwidth each. Five attempts were scored with `la_ac` at the five corners, and attempts 3 to 5 also on the eye, with the amplifier alone driven by the buffer waveform of the chain's `eye` run at tt and ss_hot (scratch decks, not kept).
+
+1. First cut: pairs of 12, 20, 30 and 16 um at about 42 uA/um, tapered towards the output, neutralised at twice Cgd, 1 um head segments. 18.4 dB and 2.05 GHz at tt, 1.92 GHz at ss_hot. The gate-bias resistors' end capacitance held the stages back (see Circuits).
+2. 20 um head segments and equal 14 um gain stages. 21 dB and 3.2 GHz at tt, 3.0 GHz at ss_hot. More current at the same widths gave 3.9 GHz but only 19.7 dB, since each stage's gain is its gm/Id times its drop, less about 18% for the pair's output conductance.
+3. 8.5 mA, pairs of 10, 28, 36 and 33 um at about 40 uA/um, neutralised at 2.2 times Cgd. 24.5 to 30 dB and 3.16 to 3.25 GHz, with every tail 60 mV or more above saturation at the limited peak. A coordinate search over 13 sizes found no better point, 0.5 pF couplings reached 3.37 GHz but put the low corner at 0.52 MHz at ff_hot, and 2.5 times Cgd reached 3.5 GHz with 3.4 dB of peaking at ss_cold. The eye at its output was 92 mV and 0.56 UI at tt and closed at ss_hot.
+4. Capacitive degeneration on the first three stages (split tails, a resistor and capacitor between the sources) lowered the gain by 4 to 6 dB and raised the bandwidth by only 4 to 9%, with no better eye. PMOS bleeders on the second and third stages, tried as ideal current sources with an estimate of their drain capacitance, gave 29 dB at 2.96 GHz and a smaller eye at ss_hot.
+5. Kept: pairs of 8, 22, 26 and 22 um, the middle two at 64 to 65 uA/um, 9.3 mA in the tails. 21.2 to 27.1 dB, 3.16 to 3.33 GHz, eye 64 to 184 mV and 0.52 to 0.90 UI (`la_ac`, `eye` with the TIA core extracted, schematic amplifier).
+
+The stages reach 11 to 18 GHz of gain-bandwidth (`stages`, schematic). A stage's gain is bounded by its drop, which may be at most about 0.44 V at 1.14 V if its tail is to keep 50 mV when the stage is switched, and the gain-bandwidth by the device, whose Cgd is a third of its gate capacitance. A behavioural check with four ideal limiting stages of one pole each, on the same ss_hot buffer waveform, gave 86 mV and 0.54 UI with poles at this amplifier's 4.2 to 4.7 GHz and 218 mV and 0.62 UI with 8 GHz poles, so the eye rows need about 22 GHz a stage. The lines stay open with their best figures, and the design that met the gain row everywhere is not kept, because its eye closed at ss_hot.
 
 **Noise (2 uA at every corner, extracted).** On the schematic the chain meets the row at every corner. The drawn core adds about 14 fF to each input and 35 fF to each first-stage drain, and adding those capacitors to the schematic showed that the inputs cost 0.12 uA and the drains 0.07 uA at ss_hot. Three attempts are recorded for release 1 (the canceller's second pole, longer bleeders, a wider second pair). In release 2 the sizes were chosen for noise first (see bandwidth, attempt 4), the canceller's degeneration was doubled, and the layout was redrawn to cut the input and drain wiring.
 
