@@ -97,10 +97,11 @@ stages: venv
 	signoff sim $(CONFIG) stages --schematic --corner $(CORNERS) -j 5 --out build/signoff/stages
 
 # the bias reference 20% and 40% high and 20% low, schematic
+# signoff sim exits 1 on a missed row too, so every reference runs before the status is returned
 references: venv
-	for reference in 80u 120u 140u; do \
+	status=0; for reference in 80u 120u 140u; do \
 	  signoff sim $(CONFIG) stages tia_loop startup la_limit --schematic --corner $(CORNERS) --at iref=$$reference -j 5 \
-	    --out build/signoff/reference_$$reference || exit 1; done
+	    --out build/signoff/reference_$$reference || status=1; done; exit $$status
 
 # crossed corners of process, supply, temperature and passives, schematic
 crossed: cosim

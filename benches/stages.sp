@@ -113,6 +113,9 @@ print test_stage1_margin test_stage2_margin test_buffer_margin test_pair1_margin
 let test_la_tail12 = min(v(xrx.xlimiter.t1) - @n.xrx.xlimiter.xt1.nsg13_lv_nmos[vdss], v(xrx.xlimiter.t2) - @n.xrx.xlimiter.xt2.nsg13_lv_nmos[vdss])
 let test_la_tail34 = min(v(xrx.xlimiter.t3) - @n.xrx.xlimiter.xt3.nsg13_lv_nmos[vdss], v(xrx.xlimiter.t4) - @n.xrx.xlimiter.xt4.nsg13_lv_nmos[vdss])
 let test_la_tail_margin = min(test_la_tail12, test_la_tail34)
-print test_la_tail_margin
+let test_la_pair12 = min(min(v(xrx.xlimiter.o1n) - v(xrx.xlimiter.t1) - @n.xrx.xlimiter.xm1p.nsg13_lv_nmos[vdss], v(xrx.xlimiter.o1p) - v(xrx.xlimiter.t1) - @n.xrx.xlimiter.xm1n.nsg13_lv_nmos[vdss]), min(v(xrx.xlimiter.o2n) - v(xrx.xlimiter.t2) - @n.xrx.xlimiter.xm2p.nsg13_lv_nmos[vdss], v(xrx.xlimiter.o2p) - v(xrx.xlimiter.t2) - @n.xrx.xlimiter.xm2n.nsg13_lv_nmos[vdss]))
+let test_la_pair34 = min(min(v(xrx.xlimiter.o3n) - v(xrx.xlimiter.t3) - @n.xrx.xlimiter.xm3p.nsg13_lv_nmos[vdss], v(xrx.xlimiter.o3p) - v(xrx.xlimiter.t3) - @n.xrx.xlimiter.xm3n.nsg13_lv_nmos[vdss]), min(v(outn) - v(xrx.xlimiter.t4) - @n.xrx.xlimiter.xm4p.nsg13_lv_nmos[vdss], v(outp) - v(xrx.xlimiter.t4) - @n.xrx.xlimiter.xm4n.nsg13_lv_nmos[vdss]))
+let test_la_pair_margin = min(test_la_pair12, test_la_pair34)
+print test_la_tail_margin test_la_pair_margin
 .endc
 .end

@@ -140,10 +140,10 @@ Before any circuit was designed, reviewers who saw only the specification and th
    * - 26
      - DC-coupled 7 dB stages put the next tail 70 to 160 mV into triode at ss_hot.
      - high
-     - Every stage is AC-coupled through 1 pF cap_cmim, with 1.5 Mohm rhigh gate bias behind a 20 um head segment from a replica of its own stage, and the replica's lower device is a 10 kohm rppd so the gates sit at 0.99 to 1.01 V. No offset loop. At balance every tail keeps 62 mV or more and every pair 123 mV or more at the five corners, and in test mode the amplifier's operating point does not move.
+     - Every stage is AC-coupled through 1 pF cap_cmim, with 1.5 Mohm rhigh gate bias behind a 20 um head segment from a replica of its own stage, and the replica's lower device is a 10 kohm rppd so the gates sit at 0.99 to 1.01 V. No offset loop. At balance every tail keeps 62 mV or more and every pair 123 mV or more at the five corners, and in test mode the amplifier's operating point does not move. With the reference at 120 uA the first tail keeps 42 mV at ss_hot, under the plan's 50 mV (listed as open).
      - ``stages`` (``la_tail*_margin``, ``la_pair*_margin``, ``test_la_tail_margin``) at every corner and with the reference at 80 and 120 uA (``make references``); ``la_ac`` (``la_low_corner``) at every corner.
    * - 27
      - With DC-coupled gates a switched pair sits deep in triode and the limited swing is three times what is needed.
      - medium
-     - The output stage's I*R is about 0.3 V, for 424 to 634 mV peak to peak differential. The coupled gates sit at the replica's level plus half the input swing, and every tail keeps at least 60 mV at the limited peak. The third stage's pair still falls 10 to 20 mV into triode at the limited peak at four corners; it is printed and recorded (doc/design.md).
+     - The output stage's I*R is about 0.3 V, for 424 to 634 mV peak to peak differential. The coupled gates sit at the replica's level plus half the input swing, and every tail keeps at least 60 mV at the limited peak. The third stage's pair still falls 10 to 20 mV into triode at the limited peak at four corners, and with the reference at 120 uA the worst tail keeps 41 mV at ss_hot and the swing falls to 355 mV at ff_hot. Both are printed, recorded in doc/design.md and listed as open.
      - ``la_limit`` at every corner (``la_swing``, ``la_tail_margin``, each pair's margin printed), and with the reference at 80 and 120 uA (``make references``).

@@ -10,10 +10,10 @@ xb1p h1p vrep1 vss rhigh w=0.5u l=550u $ 1.5 Mohm with 1 pF, high-pass near 0.1 
 xb1n h1n vrep1 vss rhigh w=0.5u l=550u $ matches xb1p
 
 * stage 1
-xm1p o1n g1p t1 vss sg13_lv_nmos w=8u l=0.13u ng=4 $ 0.55 mA a side at 69 uA/um; small, so the buffer sees no more than the next-stage model
+xm1p o1n g1p t1 vss sg13_lv_nmos w=8u l=0.13u ng=4 $ 0.5 mA a side at 63 uA/um; small, so the buffer sees no more than the next-stage model
 xm1n o1p g1n t1 vss sg13_lv_nmos w=8u l=0.13u ng=4 $ matches xm1p
-xt1 t1 vbn vss vss sg13_lv_nmos w=440u l=0.25u ng=44 $ 1.1 mA at tt
-xr1p vdd o1p vss rppd w=4u l=14.8u $ 1 kohm, 0.5 V drop at balance; the buffer's swing never switches this pair
+xt1 t1 vbn vss vss sg13_lv_nmos w=440u l=0.25u ng=44 $ 1.0 mA at tt, about 9% under the width ratio since its Vds is lower than the bias diode's
+xr1p vdd o1p vss rppd w=4u l=14.8u $ 1 kohm, 0.49 V drop at balance at tt; the buffer's swing never switches this pair
 xr1n vdd o1n vss rppd w=4u l=14.8u $ matches xr1p
 
 * coupling to stage 2
@@ -25,9 +25,9 @@ xb2p h2p vrep2 vss rhigh w=0.5u l=550u $ 1.5 Mohm
 xb2n h2n vrep2 vss rhigh w=0.5u l=550u $ matches xb2p
 
 * stage 2
-xm2p o2n g2p t2 vss sg13_lv_nmos w=22u l=0.13u ng=11 $ 1.4 mA a side at 64 uA/um; at 39 uA/um the eye at ss_hot closed
+xm2p o2n g2p t2 vss sg13_lv_nmos w=22u l=0.13u ng=11 $ 1.27 mA a side at 58 uA/um; at 39 uA/um the eye at ss_hot closed
 xm2n o2p g2n t2 vss sg13_lv_nmos w=22u l=0.13u ng=11 $ matches xm2p
-xt2 t2 vbn vss vss sg13_lv_nmos w=1120u l=0.25u ng=112 $ 2.8 mA at tt
+xt2 t2 vbn vss vss sg13_lv_nmos w=1120u l=0.25u ng=112 $ 2.5 mA at tt
 xr2p vdd o2p vss rppd w=4u l=5.93u $ 400 ohm
 xr2n vdd o2n vss rppd w=4u l=5.93u $ matches xr2p
 xn2p g2p o2p cap_cmim w=3.5u l=3.5u $ 19 fF, 1.8 times the pair's Cgd; 2.5 times peaked 3.4 dB at ss_cold
@@ -42,9 +42,9 @@ xb3p h3p vrep3 vss rhigh w=0.5u l=550u $ 1.5 Mohm
 xb3n h3n vrep3 vss rhigh w=0.5u l=550u $ matches xb3p
 
 * stage 3
-xm3p o3n g3p t3 vss sg13_lv_nmos w=26u l=0.13u ng=13 $ 1.7 mA a side at 65 uA/um
+xm3p o3n g3p t3 vss sg13_lv_nmos w=26u l=0.13u ng=13 $ 1.53 mA a side at 59 uA/um
 xm3n o3p g3n t3 vss sg13_lv_nmos w=26u l=0.13u ng=13 $ matches xm3p
-xt3 t3 vbn vss vss sg13_lv_nmos w=1360u l=0.25u ng=136 $ 3.4 mA at tt
+xt3 t3 vbn vss vss sg13_lv_nmos w=1360u l=0.25u ng=136 $ 3.1 mA at tt
 xr3p vdd o3p vss rppd w=4u l=4.74u $ 320 ohm
 xr3n vdd o3n vss rppd w=4u l=4.74u $ matches xr3p
 xn3p g3p o3p cap_cmim w=3.8u l=3.8u $ 22 fF, 1.8 times the pair's Cgd
@@ -59,9 +59,9 @@ xb4p h4p vrep4 vss rhigh w=0.5u l=550u $ 1.5 Mohm
 xb4n h4n vrep4 vss rhigh w=0.5u l=550u $ matches xb4p
 
 * output stage
-xm4p outn g4p t4 vss sg13_lv_nmos w=22u l=0.13u ng=11 $ 1.0 mA a side at 45 uA/um, gain near unity
+xm4p outn g4p t4 vss sg13_lv_nmos w=22u l=0.13u ng=11 $ 0.92 mA a side at 42 uA/um, gain near unity
 xm4n outp g4n t4 vss sg13_lv_nmos w=22u l=0.13u ng=11 $ matches xm4p
-xt4 t4 vbn vss vss sg13_lv_nmos w=800u l=0.25u ng=80 $ 2.0 mA at tt
+xt4 t4 vbn vss vss sg13_lv_nmos w=800u l=0.25u ng=80 $ 1.8 mA at tt
 xr4p vdd outp vss rppd w=4u l=2.34u $ 158 ohm; 0.32 V of I*R sets the limited swing, 0.43 to 0.64 V pp differential over the corners
 xr4n vdd outn vss rppd w=4u l=2.34u $ matches xr4p
 

@@ -75,12 +75,12 @@ Every stage is AC-coupled from the one before it, the first from the buffer, thr
 
 | stage | pair | current at tt | load | neutralisation |
 |---|---|---|---|---|
-| 1 | 8/0.13 um, 4 fingers | 1.1 mA, 69 uA/um | 1 kohm | none, since its Miller charge turns in phase near 5 GHz |
-| 2 | 22/0.13 um, 11 fingers | 2.8 mA, 64 uA/um | 400 ohm | 19 fF, 1.8 times Cgd |
-| 3 | 26/0.13 um, 13 fingers | 3.4 mA, 65 uA/um | 320 ohm | 22 fF, 1.8 times Cgd |
-| 4 | 22/0.13 um, 11 fingers | 2.0 mA, 45 uA/um | 158 ohm | none |
+| 1 | 8/0.13 um, 4 fingers | 1.0 mA, 63 uA/um | 1 kohm | none, since its Miller charge turns in phase near 5 GHz |
+| 2 | 22/0.13 um, 11 fingers | 2.5 mA, 58 uA/um | 400 ohm | 19 fF, 1.8 times Cgd |
+| 3 | 26/0.13 um, 13 fingers | 3.1 mA, 59 uA/um | 320 ohm | 22 fF, 1.8 times Cgd |
+| 4 | 22/0.13 um, 11 fingers | 1.8 mA, 42 uA/um | 158 ohm | none |
 
-The tails mirror vbn at 2.5 uA/um like the TIA's, and the replicas take 125 uA more. The supply power at tt is 20.9 mW with test mode off, 10.4 mW more than release 4 (`power`), under the plan's 22 mW and the 28 mW row.
+The tails mirror vbn at 2.5 uA/um like the TIA's. They carry about 9% less than the width ratio gives, because they sit at about 0.26 V where the bias diode sits at its Vgs, so the four take 8.4 mA at tt (operating point of `la_offset`'s deck), and the replicas take 125 uA more. The supply power at tt is 20.9 mW with test mode off, 10.4 mW more than release 4 (`power`), under the plan's 22 mW and the 28 mW row.
 
 ### Stage sums
 
@@ -94,31 +94,105 @@ A stage's gain is gm/Id times its drop at balance, less about 18% for the pair's
 | ff_cold | 8.2 dB, 4.70 GHz | 8.8 dB, 6.89 GHz | 8.6 dB, 7.36 GHz | 1.2 dB, 20.4 GHz | 12.1, 18.9, 19.8 GHz | 172, 173, 173, 195 | 223, 202, 210, 561 |
 | ff_hot | 7.2 dB, 4.69 GHz | 7.7 dB, 7.10 GHz | 7.5 dB, 7.82 GHz | 0.8 dB, 20.9 GHz | 10.8, 17.1, 18.6 GHz | 147, 149, 148, 180 | 145, 123, 132, 506 |
 
-Figures from `signoff sim signoff/serlux.toml stages --schematic` at the five corners on the netlists of this release, with the chain in place (each stage from its own gates, so its coupling is in the stage before it). In test mode the amplifier's operating point does not move, and its worst tail keeps 62 mV at ss_hot. The first stage is the slowest. It must stay small, since its input and its coupling plate may load the buffer no more than the next-stage model did, and it drives a second pair almost three times its width.
+Figures from `signoff sim signoff/serlux.toml stages --schematic` at the five corners on the netlists of commit 29ae4e7, with the chain in place (each stage from its own gates, so its coupling is in the stage before it). In test mode the amplifier's operating point does not move, and its worst tail keeps 62 mV at ss_hot. The first stage is the slowest. It must stay small, since its input and its coupling plate may load the buffer no more than the next-stage model did, and it drives a second pair almost three times its width.
 
 The amplifier alone (`la_ac`, driven through the buffer's 190 ohm rppd loads, loaded by the next-stage model and the slicer) gives 21.2 dB at ff_hot to 27.1 dB at ss_cold and 3.16 to 3.33 GHz, with at most 0.3 dB of peaking. The gain misses its 24 dB row at ss_hot and ff_hot and the bandwidth its 5 GHz row at every corner. A design at 40 uA/um met the gain everywhere at the same bandwidth, but its eye closed at ss_hot, and the denser stages were kept for the eye. The five attempts are in `doc/failures.md`.
 
 ### Limiting
 
-`la_limit` drives the amplifier alone with 40 mV pp of PRBS7 at 10 Gb/s through the buffer's output resistance, what the buffer gives at 25 uA. The limited swing is read as the settled level at the end of the pattern's run of seven ones less that of the six zeros after it, and every margin is taken against the device's own `vdss` at each time point, which ngspice saves for the PSP model during a transient. The swing is 424 mV at ff_hot to 634 mV at ss_cold, and every tail keeps at least 60 mV (ss_hot). The third stage's pair falls 10 to 20 mV into triode at the limited peak at four corners, while its tail keeps its margin, and the second and fourth pairs keep 59 mV or more. The output stage's pair stays in saturation because its gates sit at the replica's level plus half of the third stage's swing. With the bias reference at 80 and 120 uA (`make references`) the same bench reads the tails again.
+`la_limit` drives the amplifier alone with 40 mV pp of PRBS7 at 10 Gb/s through the buffer's output resistance, what the buffer gives at 25 uA. The limited swing is read as the settled level at the end of the pattern's run of seven ones less that of the six zeros after it, and every margin is taken against the device's own `vdss` at each time point, which ngspice saves for the PSP model during a transient. The swing is 424 mV at ff_hot to 634 mV at ss_cold, and every tail keeps at least 60 mV (ss_hot). The third stage's pair falls 10 to 20 mV into triode at the limited peak at four corners, while its tail keeps its margin, and the second and fourth pairs keep 59 mV or more. The output stage's pair stays 211 mV or more above saturation, since its I*R is only 0.32 V. With the bias reference moved (`make references` on the netlists of 29ae4e7, schematic), every tail keeps at least 77 mV at the limited peak at 80 uA, but at 120 uA the worst tail keeps 41 mV at ss_hot, under the plan's 50 mV, and at ff_hot the swing falls to 355 to 357 mV at both 80 and 120 uA. Every drop grows with the reference, since the tails mirror it and the loads are fixed, and at ff_hot the second and third pairs then fall into triode. The replicas' PMOS feed sits about 0.15 V under the supply at ss_hot, near its own saturation voltage. A feed four times wider put the gates at 1.05 V and the tails at 72 mV with the reference at 120 uA, but it took the pairs under saturation and the swing at ss_hot from 511 to 378 mV, so it was not kept. The case is listed in `signoff/pending`.
 
 ### The eye at its output
 
-The `eye` and `eye_small` runs read the same transient at the limiting amplifier's output (`la_eye.txt`), with the TIA core extracted. At 25 uA the inner eye is 168 mV and 0.77 UI at tt, 184 mV and 0.62 UI at ss_cold and 64 mV and 0.52 UI at ss_hot, against rows of 200 mV and 0.55 UI. At 12.5 uA the width is the same within 0.01 UI, since the amplifier limits both. The isolated bits in long runs are what close it: the chain's own 4.15 GHz at ss_hot leaves a single one at about a third of a long run's level at the buffer, and the amplifier's 3.2 GHz takes more off before the later stages limit. A behavioural check with four ideal limiting stages of one pole each on the same buffer waveform gave 218 mV and 0.62 UI with 8 GHz poles, so the eye rows need about 22 GHz of gain-bandwidth a stage.
+The `eye` and `eye_small` runs read the same transient at the limiting amplifier's output (`la_eye.txt`), with the TIA core extracted. At 25 uA the inner eye is 168 mV and 0.77 UI at tt, 184 mV and 0.62 UI at ss_cold and 64 mV and 0.52 UI at ss_hot, against rows of 200 mV and 0.55 UI. At 12.5 uA the width is the same within 0.01 UI, since the amplifier limits both. The isolated bits between long runs are what close it: the chain's own 4.15 GHz at ss_hot leaves a single one at about a third of a long run's level at the buffer, and the amplifier's 3.2 GHz takes more off before the later stages limit. A behavioural check with four ideal limiting stages of one pole each on the same buffer waveform gave 218 mV and 0.62 UI with 8 GHz poles, so the eye rows need about 22 GHz of gain-bandwidth a stage.
 
 ![Limiting amplifier output at tt](la_eye_tt.png)
 
 ### Test mode through the amplifier
 
-The slicer samples the limiting amplifier's output and keeps its 6 kohm input resistors. `testmode` reads 0 errors and 127 bits at every corner. Its run at ss_cold took 368 s with the TIA core extracted (`signoff sim` on this release's netlists, with other runs on the machine), against 490 to 570 s a corner for release 4 in CI. `inject` still reads the held injector levels at the buffer output. `startup` ramps the supply from 0 V with the amplifier in place, and at the light step 30 us later the amplifier's output sits at -0.04 mV and moves by 0.07 mV over the last 5 us before it (tt), so its couplings have settled.
+The slicer samples the limiting amplifier's output and keeps its 6 kohm input resistors. `testmode` reads 0 errors and 127 bits at every corner. Its run at ss_cold took 368 s with the TIA core extracted (`signoff sim` on the netlists of 29ae4e7, with other runs on the machine), and in the CI run of 29ae4e7 it took 378 to 445 s a corner, against 490 to 570 s for release 4. `inject` still reads the held injector levels at the buffer output. `startup` ramps the supply from 0 V with the amplifier in place, and at the light step 30 us later the amplifier's output sits within 0.13 mV of zero at every corner and moves by at most 1.9 mV over the last 5 us before it (ss_cold, against a limited swing of 634 mV), so its couplings have settled (CI run of 29ae4e7).
 
 ### What the amplifier did to the chain
 
-The buffer now drives the amplifier's input instead of the next-stage model and the slicer. The table compares the chain rows of a `signoff run` on the netlists of this release with the CI run of a42e270 (release 4), both with the TIA core extracted.
+The buffer now drives the amplifier's input instead of the next-stage model and the slicer. The table compares the chain rows of the CI run of 29ae4e7 with the CI run of a42e270 (release 4, four significant figures as its datasheet gives them), both with the TIA core extracted. The last column is the change, marked where it is worse by more than 1%.
 
-| row | corner | release 4 | release 5 |
-|---|---|---|---|
-ROWS_PLACEHOLDER
+| row | corner | release 4 | release 5 | change |
+|---|---|---|---|---|
+| `transimpedance` | tt | 61.96 | 61.95 | -0.0% |
+| `transimpedance` | ss_hot | 64.11 | 64.1 | -0.0% |
+| `transimpedance` | ss_cold | 62.66 | 62.64 | -0.0% |
+| `transimpedance` | ff_cold | 59.8 | 59.79 | -0.0% |
+| `transimpedance` | ff_hot | 61.37 | 61.37 | -0.0% |
+| `bandwidth` | tt | 4.615 | 4.616 | +0.0% |
+| `bandwidth` | ss_hot | 4.15 | 4.151 | +0.0% |
+| `bandwidth` | ss_cold | 4.59 | 4.589 | -0.0% |
+| `bandwidth` | ff_cold | 4.751 | 4.753 | +0.0% |
+| `bandwidth` | ff_hot | 4.301 | 4.307 | +0.1% |
+| `peaking` | tt | 0.8989 | 0.9557 | +6.3% (worse) |
+| `peaking` | ss_hot | 1.845 | 1.905 | +3.3% (worse) |
+| `peaking` | ss_cold | 1.549 | 1.571 | +1.4% (worse) |
+| `peaking` | ff_cold | 0.007315 | 0.07115 | +872.7% (worse) |
+| `peaking` | ff_hot | 0.1748 | 0.2745 | +57.0% (worse) |
+| `low_corner` | tt | 0.09414 | 0.09401 | -0.1% |
+| `low_corner` | ss_hot | 0.07098 | 0.07082 | -0.2% |
+| `low_corner` | ss_cold | 0.05981 | 0.05971 | -0.2% |
+| `low_corner` | ff_cold | 0.1563 | 0.1563 | -0.0% |
+| `low_corner` | ff_hot | 0.1916 | 0.1916 | +0.0% |
+| `eye_height` | tt | 21.39 | 21.5 | +0.5% |
+| `eye_height` | ss_hot | 17.09 | 17.25 | +0.9% |
+| `eye_height` | ss_cold | 21.02 | 21.28 | +1.2% |
+| `eye_height` | ff_cold | 19.36 | 19.42 | +0.3% |
+| `eye_height` | ff_hot | 18.33 | 18.35 | +0.1% |
+| `eye_width` | tt | 0.7575 | 0.7634 | +0.8% |
+| `eye_width` | ss_hot | 0.6159 | 0.6207 | +0.8% |
+| `eye_width` | ss_cold | 0.7071 | 0.7144 | +1.0% |
+| `eye_width` | ff_cold | 0.8346 | 0.8405 | +0.7% |
+| `eye_width` | ff_hot | 0.8072 | 0.8099 | +0.3% |
+| `noise` | tt | 1.671 | 1.67 | -0.1% |
+| `noise` | ss_hot | 1.877 | 1.875 | -0.1% |
+| `noise` | ss_cold | 1.59 | 1.589 | -0.0% |
+| `noise` | ff_cold | 1.668 | 1.667 | -0.1% |
+| `noise` | ff_hot | 1.929 | 1.928 | -0.1% |
+| `tia_phase_margin` | tt | 49.86 | 49.87 | +0.0% |
+| `tia_phase_margin` | ss_hot | 45.29 | 45.3 | +0.0% |
+| `tia_phase_margin` | ss_cold | 45.47 | 45.49 | +0.0% |
+| `tia_phase_margin` | ff_cold | 57.21 | 57.21 | +0.0% |
+| `tia_phase_margin` | ff_hot | 57.47 | 57.48 | +0.0% |
+| `tia_common_mode_loop` | tt | 0.367 | 0.3725 | +1.5% (worse) |
+| `tia_common_mode_loop` | ss_hot | 0.3773 | 0.3818 | +1.2% (worse) |
+| `tia_common_mode_loop` | ss_cold | 0.4099 | 0.416 | +1.5% (worse) |
+| `tia_common_mode_loop` | ff_cold | 0.3365 | 0.3425 | +1.8% (worse) |
+| `tia_common_mode_loop` | ff_hot | 0.3092 | 0.3141 | +1.6% (worse) |
+| `offset_loop_phase_margin` | tt | 79.17 | 79.17 | +0.0% |
+| `offset_loop_phase_margin` | ss_hot | 78.77 | 78.77 | +0.0% |
+| `offset_loop_phase_margin` | ss_cold | 72.75 | 72.75 | +0.0% |
+| `offset_loop_phase_margin` | ff_cold | 83.4 | 83.41 | +0.0% |
+| `offset_loop_phase_margin` | ff_hot | 87.37 | 87.38 | +0.0% |
+| `startup` | tt | 61.94 | 61.93 | -0.0% |
+| `startup` | ss_hot | 64.11 | 64.09 | -0.0% |
+| `startup` | ss_cold | 62.65 | 62.64 | -0.0% |
+| `startup` | ff_cold | 59.76 | 59.75 | -0.0% |
+| `startup` | ff_hot | 61.32 | 61.31 | -0.0% |
+| `test_injection` | tt | 31.6 | 31.82 | +0.7% |
+| `test_injection` | ss_hot | 38.31 | 38.5 | +0.5% |
+| `test_injection` | ss_cold | 31.86 | 32.25 | +1.2% |
+| `test_injection` | ff_cold | 26.08 | 26.22 | +0.5% |
+| `test_injection` | ff_hot | 31.56 | 31.62 | +0.2% |
+| `model_agreement` | tt | 1.251 | 1.367 | +9.3% (worse) |
+| `model_agreement` | ss_hot | 2.606 | 2.637 | +1.2% (worse) |
+| `model_agreement` | ss_cold | 1.743 | 1.91 | +9.6% (worse) |
+| `model_agreement` | ff_cold | 0.5998 | 0.4045 | -32.6% |
+| `model_agreement` | ff_hot | 0.4434 | 0.4415 | -0.4% |
+| `eye_small_height` | tt | 10.7 | 10.73 | +0.3% |
+| `eye_small_height` | ss_hot | 8.545 | 8.599 | +0.6% |
+| `eye_small_height` | ss_cold | 10.52 | 10.65 | +1.2% |
+| `eye_small_height` | ff_cold | 9.688 | 9.708 | +0.2% |
+| `eye_small_height` | ff_hot | 9.167 | 9.177 | +0.1% |
+| `eye_small_width` | tt | 0.728 | 0.7348 | +0.9% |
+| `eye_small_width` | ss_hot | 0.5767 | 0.5813 | +0.8% |
+| `eye_small_width` | ss_cold | 0.6829 | 0.6921 | +1.3% |
+| `eye_small_width` | ff_cold | 0.8002 | 0.806 | +0.7% |
+| `eye_small_width` | ff_hot | 0.7638 | 0.7652 | +0.2% |
 
 Every figure is within 1% of release 4 or better except three, all inside their rows. The peaking rose 0.02 to 0.10 dB, the TIA's common-mode loop gain 1.2 to 1.8%, and the model's bandwidth error at tt from 1.25 to 1.37%. The slicer's 6 kohm input isolation used to damp the buffer output at a few GHz, and the amplifier's input, whose Miller charge falls with frequency, damps it less. Every remedy tried (`doc/failures.md`, Circuits) lowered the bandwidth, which may not fall, so these stay open in `signoff/pending`. The bandwidth is the same as release 4's at every corner.
 
@@ -222,7 +296,7 @@ The core measures 123.5 by 116.2 um (0.014 mm2, under the plan's 0.02 mm2). In t
 
 The coupling from d1n to outn and from d1p to outp is 0.05 fF each, and from each gate to the output of its own transistor 0.85 fF. The drawn core holds 395 NMOS and 50 PMOS, because the extraction lists every finger as a device.
 
-The `tia_ac` bench (`signoff/tia.toml`) simulates the core alone, dark and without the canceller, with the bias, the CML buffer and the next stage. The extracted row is from `signoff run signoff/tia.toml` in the CI run of 9b4358d, and the schematic row from `signoff sim signoff/tia.toml tia_ac --schematic`:
+The `tia_ac` bench (`signoff/tia.toml`) simulates the core alone, dark and without the canceller, with the bias, the CML buffer and the next stage. Since release 5 the buffer drives the limiting amplifier, and the next-stage model stays in this bench as its load, since the amplifier's input is held at or under the model's 24.7 fF. The extracted row is from `signoff run signoff/tia.toml` in the CI run of 9b4358d, and the schematic row from `signoff sim signoff/tia.toml tia_ac --schematic`:
 
 | bandwidth (GHz) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -234,7 +308,7 @@ The drawn wiring costs 5 to 11% of the bandwidth, most at ss_hot. With the neutr
 
 ## Real-number model
 
-`model/serlux_rx.sv` is a real-number model of the chain, from light or the injector to the slicer's decision. It solves the chain's small-signal equations in differential quantities with a fixed 2 ps step and a fourth-order Runge-Kutta update. The detector keeps its transit pole and its Cj behind Rs. The TIA is the input node closed by RF around the first stage, the coupling network and the second stage, and the buffer and the offset loop follow as the transistor chain has them. In the half circuit the input node reads
+`model/serlux_rx.sv` is a real-number model of the chain, from light or the injector to the slicer's decision. It does not carry the limiting amplifier yet, so its slicer decides on the buffer output, whose sign the amplifier keeps, and its fit and its `model` row read the chain at the buffer output. It solves the chain's small-signal equations in differential quantities with a fixed 2 ps step and a fourth-order Runge-Kutta update. The detector keeps its transit pole and its Cj behind Rs. The TIA is the input node closed by RF around the first stage, the coupling network and the second stage, and the buffer and the offset loop follow as the transistor chain has them. In the half circuit the input node reads
 
     C_in dv_in/dt = -(v_j + v_in)/Rs + C_cross dv_1/dt - (v_in + v_tia)/RF + i_test
 

@@ -44,9 +44,11 @@ Each entry is a failure met while building Serlux, with its cause and the fix. F
 
 **Neutralising the limiting amplifier's first pair.** Cross-coupled capacitors on the first pair raised its input capacitance at 5 GHz instead of lowering it, because the stage's own gain has rolled off and turned in phase there, and the buffer then peaked 0.2 dB more. The first pair is left without them. On the later stages 2.5 times Cgd peaked the amplifier 3.4 dB near 2.4 GHz at ss_cold and 4 times peaked it 10 to 17 dB, so they carry 1.8 times.
 
-**Limiting amplifier eye closed at ss_hot.** Stages at 39 to 40 uA/um met the 24 dB gain row at every corner but closed the eye at the limiting amplifier's output at ss_hot (-57 mV, 0.18 UI; the amplifier alone driven by the buffer waveform of the `eye` run). Their swings were far larger than the next stage needs and the long runs were not limited until the output stage, so the isolated bits came out late and small. Fix: the second and third stages at 64 to 65 uA/um with smaller loads (64 mV and 0.52 UI at ss_hot), at the cost of the gain row at ss_hot and ff_hot (see Rows still missed).
+**Limiting amplifier eye closed at ss_hot.** Stages at 39 to 40 uA/um met the 24 dB gain row at every corner but closed the eye at the limiting amplifier's output at ss_hot (-57 mV, 0.18 UI; the amplifier alone driven by the buffer waveform of the `eye` run). Their swings were far larger than the next stage needs and the long runs were not limited until the output stage, so the isolated bits came out late and small. Fix: the second and third stages at 58 to 59 uA/um with smaller loads (64 mV and 0.52 UI at ss_hot), at the cost of the gain row at ss_hot and ff_hot (see Rows still missed).
 
 **Chain peaking rose when the slicer left the buffer output.** The slicer's 6 kohm input isolation put a frequency-dependent damping on the buffer output (about 0.15 mS near 3 GHz and some 30 fF below 1 GHz). With the slicer on the limiting amplifier's output the chain peaked 1.905 dB at ss_hot against 1.845 dB, with the bandwidth unchanged. Four remedies were tried with `ac` at the five corners. The same 6 kohm and 35 fF kept on the buffer output gave 1.67 dB at ss_hot, and with 12 kohm 1.79 dB, but the bandwidth fell 0.4 to 1.4%. A series resistor of 300 ohm to 1 kohm at the amplifier's input damped it as well but took the amplifier from 3.25 to 2.5 to 2.8 GHz. A neutralised first pair raised the peaking, and a faster buffer with the damping brought the bandwidth back and the peaking up with it. Since the bandwidth rows may not fall, none was kept, and the peaking stays 0.02 to 0.10 dB above release 4's, inside its 2 dB row (listed as open).
+
+**Limiting amplifier with the reference at 120 uA.** Every tail mirrors the chip's reference and every load is a fixed rppd, so each drop grows with the reference. At 120 uA the first tail keeps 42 mV at balance at ss_hot and the worst 41 mV at the limited peak, and at ff_hot the second and third pairs fall into triode and the limited swing drops to 355 mV (`make references`, schematic). A four times wider PMOS feed for the replicas raised the gates to 1.05 V and the tails to 72 mV, but it took the pairs under saturation and the swing at ss_hot from 511 to 378 mV, so it was not kept. Not fixed in this release: loads or tails that track the reference are the lever.
 
 ## Controller
 
@@ -131,7 +133,7 @@ Release 4 ended with these eleven attempts, and the lock now holds `bandwidth` a
 2. 20 um head segments and equal 14 um gain stages. 21 dB and 3.2 GHz at tt, 3.0 GHz at ss_hot. More current at the same widths gave 3.9 GHz but only 19.7 dB, since each stage's gain is its gm/Id times its drop, less about 18% for the pair's output conductance.
 3. 8.5 mA, pairs of 10, 28, 36 and 33 um at about 40 uA/um, neutralised at 2.2 times Cgd. 24.5 to 30 dB and 3.16 to 3.25 GHz, with every tail 60 mV or more above saturation at the limited peak. A coordinate search over 13 sizes found no better point, 0.5 pF couplings reached 3.37 GHz but put the low corner at 0.52 MHz at ff_hot, and 2.5 times Cgd reached 3.5 GHz with 3.4 dB of peaking at ss_cold. The eye at its output was 92 mV and 0.56 UI at tt and closed at ss_hot.
 4. Capacitive degeneration on the first three stages (split tails, a resistor and capacitor between the sources) lowered the gain by 4 to 6 dB and raised the bandwidth by only 4 to 9%, with no better eye. PMOS bleeders on the second and third stages, tried as ideal current sources with an estimate of their drain capacitance, gave 29 dB at 2.96 GHz and a smaller eye at ss_hot.
-5. Kept: pairs of 8, 22, 26 and 22 um, the middle two at 64 to 65 uA/um, 9.3 mA in the tails. 21.2 to 27.1 dB, 3.16 to 3.33 GHz, eye 64 to 184 mV and 0.52 to 0.90 UI (`la_ac`, `eye` with the TIA core extracted, schematic amplifier).
+5. Kept: pairs of 8, 22, 26 and 22 um, the middle two at 58 to 59 uA/um, 8.4 mA in the tails at tt. 21.2 to 27.1 dB, 3.16 to 3.33 GHz, eye 64 to 184 mV and 0.52 to 0.90 UI (`la_ac`, `eye` with the TIA core extracted, schematic amplifier).
 
 The stages reach 11 to 18 GHz of gain-bandwidth (`stages`, schematic). A stage's gain is bounded by its drop, which may be at most about 0.44 V at 1.14 V if its tail is to keep 50 mV when the stage is switched, and the gain-bandwidth by the device, whose Cgd is a third of its gate capacitance. A behavioural check with four ideal limiting stages of one pole each, on the same ss_hot buffer waveform, gave 86 mV and 0.54 UI with poles at this amplifier's 4.2 to 4.7 GHz and 218 mV and 0.62 UI with 8 GHz poles, so the eye rows need about 22 GHz a stage. The lines stay open with their best figures, and the design that met the gain row everywhere is not kept, because its eye closed at ss_hot.
 
