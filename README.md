@@ -72,7 +72,7 @@ The drawn core alone is judged by `signoff run signoff/tia.toml`. In the same CI
 
 The `logic` and `flow` rows are judged once, with no corner: the controller's benches run on the model fitted at tt, and the flow loads its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The model covers the chain up to the buffer, and its figures are its bandwidth against the chain's at the same corner.
 
-`.ci/run` took 20.3 minutes on 8 cores on a clean clone of 29ae4e7 with an empty HOME and `../shared` beside it: the Python environment and the unit tests 2.4 minutes, the controller's bench, the cosimulation build and the layout under a minute, the spec check of `signoff/serlux.toml` 16.2 minutes (`testmode` at 378 to 445 s a corner, `eye` and `eye_small` at 365 to 415 s), its six planted faults 1.0 minute, and `scripts/row_gate.py` and `signoff/tia.toml` under a minute. All six faults were caught through their rows (disconnected injector, buffer tail, feedback resistors at half length, the TIA's coupling capacitors and the limiting amplifier's second coupling capacitors each a hundredth of their area, checker at a fixed latency), and so was the layout fault of `signoff/tia.toml`.
+`.ci/run` took 20.3 minutes on 8 cores on a clean clone of 29ae4e7 with an empty HOME and `../shared` beside it: the Python environment half a minute, the unit tests 2.4 minutes, the controller's bench, the cosimulation build and the layout under a minute, the spec check of `signoff/serlux.toml` 16.2 minutes (`testmode` at 378 to 445 s a corner, `eye` and `eye_small` at 365 to 415 s), its six planted faults 1.0 minute, and `scripts/row_gate.py` and `signoff/tia.toml` under a minute. All six faults were caught through their rows (disconnected injector, buffer tail, feedback resistors at half length, the TIA's coupling capacitors and the limiting amplifier's second coupling capacitors each a hundredth of their area, checker at a fixed latency), and so was the layout fault of `signoff/tia.toml`.
 
 Runs outside CI on this release's netlists are recorded in `doc/design.md`: the limiting amplifier's stage sums (`make stages`), `testmode` at ss_cold (0 errors, 127 bits, 368 s with the TIA core extracted) and the reference at 80, 120 and 140 uA (`make references`, every tail of the limiting amplifier keeps 77 mV or more at 80 uA, but at 120 uA the worst keeps 41 mV at ss_hot, and the limited swing falls to 355 mV at ff_hot at both, which is listed as open). The crossed corners, `make testmode-mismatch`, the sensitivity run with Rs = 250 ohm, the overload sweep and the model's long runs were made on commit 6b8fbb8 (release 4) and were not repeated with the limiting amplifier in place. Their figures at the buffer output stand for this release only as far as the table above shows the chain unchanged, and the datasheet gives them.
 
