@@ -96,6 +96,8 @@ Each entry is a failure met while building Serlux, with its cause and the fix. F
 
 **Eye on the extracted core.** The extracted TIA netlist holds 548 transistor instances against 24 in the schematic, and the `eye` bench with a 1 ps step limit took about 10 minutes a corner and 25 at ss_hot. Fix: a 2 ps limit, which read the eye within 0.2% of 1 ps on the schematic.
 
+**`make eye` stopped on a missed row.** `signoff sim` exits 1 when a row is missed, and with the limiting amplifier's eye height under its row `make eye` stopped before it drew the plots. `make plots` had stopped the same way on the bandwidth row since release 2. Fix: both targets go on after the simulation and fail only where no run wrote the data to plot, since `signoff sim` empties its folder first. `make references` runs every reference and then returns the status.
+
 ## Rows still missed
 
 **Bandwidth (5 GHz at every corner).** Release 1 reached 4.88 GHz at ss_hot with its tails in triode. Three attempts were recorded then.
