@@ -14,7 +14,7 @@ Light on `pd` makes the differential output positive at the TIA, the buffer and 
 
 ## Results
 
-Release 5 adds the limiting amplifier on transistors behind the buffer, moves the slicer to its output so that test mode covers it, and reads the eye at both outputs. The tables are from one whole `signoff run signoff/serlux.toml`, run by `.ci/run` on commit 29ae4e7 in a fresh clone on 8 cores. The commits after it in this release change only comments, documents, the `stages` design aid and the `references` target, not the circuit or any row's bench. The TIA core is extracted from its layout (Magic, capacitance only) in every bench, and the other blocks, the limiting amplifier among them, are schematics with estimated wire loads. signoff's own table calls these rows schematic, since not every block is drawn. The `tia_loop`, `model`, `logic` and `flow` figures come from the project's own commands, on the same extracted core where they simulate the chain. The corners are tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and 0 C, resistors and capacitors at wcs) and ff_cold and ff_hot (1.26 V, 0 and 85 C, bcs).
+Release 5 adds the limiting amplifier on transistors behind the buffer, moves the slicer to its output so that test mode covers it, and reads the eye at both outputs. The tables are from one whole `signoff run signoff/serlux.toml`, run by `.ci/run` on commit 29ae4e7 in a fresh clone on 8 cores. The commits after it in this release change only comments, documents, the `stages` design aid and the `eye`, `plots` and `references` targets, not the circuit or any row's bench. The CI run of c2ae20d gave the same figures. The TIA core is extracted from its layout (Magic, capacitance only) in every bench, and the other blocks, the limiting amplifier among them, are schematics with estimated wire loads. signoff's own table calls these rows schematic, since not every block is drawn. The `tia_loop`, `model`, `logic` and `flow` figures come from the project's own commands, on the same extracted core where they simulate the chain. The corners are tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and 0 C, resistors and capacitors at wcs) and ff_cold and ff_hot (1.26 V, 0 and 85 C, bcs).
 
 The rows of the specification, read at the buffer output:
 
