@@ -135,7 +135,7 @@ Before any circuit was designed, reviewers who saw only the specification and th
    * - 25
      - A 20 dB gain floor cannot turn the buffer's 17 mV inner eye at ss_hot into 200 mV, and the stage sums did not close: four equal poles give 0.43 of a stage's pole, so 5 GHz needs about 25 GHz of gain-bandwidth a stage.
      - high
-     - Gain row of 24 dB at every corner and bandwidth row of 5 GHz (``la_ac``). The stages reach 11 to 18 GHz, so neither the bandwidth (3.16 to 3.33 GHz) nor the eye height at the amplifier's output (64 to 184 mV) is met, and the gain misses at ss_hot and ff_hot (23.5 and 21.2 dB) in the design kept for its eye. Five attempts are in doc/failures.md; the lines are listed as open.
+     - Gain row of 24 dB at every corner and bandwidth row of 5 GHz (``la_ac``). The stages reach 11 to 18 GHz, so neither the bandwidth (3.16 to 3.33 GHz, schematic, CI run of 29ae4e7) nor the eye height at the amplifier's output (64 to 184 mV) is met, and the gain misses at ss_hot and ff_hot (23.5 and 21.2 dB) in the design kept for its eye. Five attempts are in doc/failures.md; the lines are listed as open.
      - ``la_ac`` (``la_gain``, ``la_bandwidth``) at every corner; ``eye`` (``la_eye_height``, ``la_eye_width``) at every corner with the TIA core extracted; ``stages`` prints each stage's gain, pole and gain-bandwidth.
    * - 26
      - DC-coupled 7 dB stages put the next tail 70 to 160 mV into triode at ss_hot.
@@ -145,5 +145,5 @@ Before any circuit was designed, reviewers who saw only the specification and th
    * - 27
      - With DC-coupled gates a switched pair sits deep in triode and the limited swing is three times what is needed.
      - medium
-     - The output stage's I*R is about 0.3 V, for 424 to 634 mV peak to peak differential. The coupled gates sit at the replica's level plus half the input swing, and every tail keeps at least 60 mV at the limited peak. The third stage's pair still falls 10 to 20 mV into triode at the limited peak at four corners, and with the reference at 120 uA the worst tail keeps 41 mV at ss_hot and the swing falls to 355 mV at ff_hot. Both are printed, recorded in doc/design.md and listed as open.
+     - The output stage's I*R is about 0.32 V, for 424 to 634 mV peak to peak differential (schematic, CI run of 29ae4e7). The coupled gates sit at the replica's level plus half the input swing, and every tail keeps at least 60 mV at the limited peak. The third stage's pair still falls 10 to 20 mV into triode at the limited peak at four corners, and with the reference at 120 uA the worst tail keeps 41 mV at ss_hot and the swing falls to 355 mV at ff_hot. Both are printed, recorded in doc/design.md and listed as open.
      - ``la_limit`` at every corner (``la_swing``, ``la_tail_margin``, each pair's margin printed), and with the reference at 80 and 120 uA (``make references``).

@@ -84,14 +84,14 @@ xrs3 vrep3 vbpl vdd vdd sg13_lv_pmos w=4u l=0.5u $ 25 uA into replica 3
 xrs4 vrep4 vbpl vdd vdd sg13_lv_pmos w=4u l=0.5u $ 25 uA into replica 4
 
 * estimated wire loads: coupling plates (6 fF a pF) and wiring on the nodes that drive them
-cw1p inp vss 9f
-cw1n inn vss 9f
-cw2p o1p vss 10f
-cw2n o1n vss 10f
-cw3p o2p vss 10f
-cw3n o2n vss 10f
-cw4p o3p vss 10f
-cw4n o3n vss 10f
-cw5p outp vss 5f
-cw5n outn vss 5f
+cw1p inp vss 9f $ xc1p plate, 6 fF, and 3 fF of wiring from the buffer
+cw1n inn vss 9f $ matches cw1p
+cw2p o1p vss 10f $ xc2p plate, 6 fF, and 4 fF of wiring between stages
+cw2n o1n vss 10f $ matches cw2p
+cw3p o2p vss 10f $ xc3p plate and wiring
+cw3n o2n vss 10f $ matches cw3p
+cw4p o3p vss 10f $ xc4p plate and wiring
+cw4n o3n vss 10f $ matches cw4p
+cw5p outp vss 5f $ wiring to the output pins
+cw5n outn vss 5f $ matches cw5p
 .ends limiting_amp

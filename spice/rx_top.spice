@@ -17,6 +17,6 @@ cw3 tiap vss 3f
 cw4 tian vss 3f
 cw5 bufp vss 8f
 cw6 bufn vss 8f
-cw7 outp vss 8f
-cw8 outn vss 8f
+cw7 outp vss 8f $ limiting amplifier to the slicer and the output pins
+cw8 outn vss 8f $ matches cw7
 .ends rx_top

@@ -71,7 +71,7 @@ The CML buffer is a 36 um NMOS pair on a 2.5 mA tail with 190 ohm rppd loads. It
 
 The limiting amplifier (`spice/limiting_amp.spice`) takes the buffer's 40 mV of swing at 25 uA to a limited swing for the clock and data recovery. It has four NMOS CML stages with rppd loads: three gain stages and an output stage whose I*R of about 0.32 V sets the limited swing. The kit's inductors have no ngspice model, so the bandwidth comes from current density and neutralisation alone.
 
-Every stage is AC-coupled from the one before it, the first from the buffer, through a 1 pF cap_cmim. Each gate is biased through 1.5 Mohm of rhigh from a replica of its own stage, which gives a high-pass near 0.1 MHz a coupling and 0.14 to 0.33 MHz for all four together (`la_ac`). A 20 um head segment (about 60 kohm) sits at the gate, because the kit lumps about 26 fF of the long resistor at each end, and with the TIA's 1 um head that charge halved the bandwidth. Each replica is one pair device scaled to 25 uA over a 10 kohm rppd that stands for its tail's Vds, so the gates sit at 0.99 to 1.01 V at every corner whatever the drop before them. A tail-density diode in its place, as in the TIA, would put them near 1.1 V at ss_hot. The coupling also stops every offset before the output stage, so no offset loop is needed, and the output offset is the output stage's own (8.2 mV at worst over 30 samples at tt, `la_offset`). Each capacitor's bottom plate (6 fF a pF) and 3 to 4 fF of wiring are carried as wire loads on the node that drives it until the block is drawn.
+Every stage is AC-coupled from the one before it, the first from the buffer, through a 1 pF cap_cmim. Each gate is biased through 1.5 Mohm of rhigh from a replica of its own stage, which gives a high-pass near 0.1 MHz a coupling and 0.14 to 0.33 MHz for all four together (`la_ac`, schematic, CI run of 29ae4e7). A 20 um head segment (about 60 kohm) sits at the gate, because the kit lumps about 26 fF of the long resistor at each end, and with the TIA's 1 um head that charge halved the bandwidth. Each replica is one pair device scaled to 25 uA over a 10 kohm rppd that stands for its tail's Vds, so the gates sit at 0.99 to 1.01 V at every corner whatever the drop before them. A tail-density diode in its place, as in the TIA, would put them near 1.1 V at ss_hot. The coupling also stops every offset before the output stage, so no offset loop is needed, and the output offset is the output stage's own (8.2 mV at worst over 30 samples at tt, `la_offset`, schematic, CI run of 29ae4e7). Each capacitor's bottom plate (6 fF a pF) and 3 to 4 fF of wiring are carried as wire loads on the node that drives it until the block is drawn.
 
 | stage | pair | current at tt | load | neutralisation |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ Every stage is AC-coupled from the one before it, the first from the buffer, thr
 | 3 | 26/0.13 um, 13 fingers | 3.1 mA, 59 uA/um | 320 ohm | 22 fF, 1.8 times Cgd |
 | 4 | 22/0.13 um, 11 fingers | 1.8 mA, 42 uA/um | 158 ohm | none |
 
-The tails mirror vbn at 2.5 uA/um like the TIA's. They carry about 9% less than the width ratio gives, because they sit at about 0.26 V where the bias diode sits at its Vgs, so the four take 8.4 mA at tt (operating point of `la_offset`'s deck), and the replicas take 125 uA more. The supply power at tt is 20.9 mW with test mode off, 10.4 mW more than release 4 (`power`), under the plan's 22 mW and the 28 mW row.
+The tails mirror vbn at 2.5 uA/um like the TIA's. They carry about 9% less than the width ratio gives, because they sit at about 0.26 V where the bias diode sits at its Vgs, so the four take 8.4 mA at tt (an operating point of `la_offset`'s deck on the netlist of 29ae4e7, schematic), and the replicas take 125 uA more. The supply power at tt is 20.9 mW with test mode off, 10.4 mW more than release 4 (`power`, CI run of 29ae4e7, TIA core extracted), under the plan's 22 mW and the 28 mW row.
 
 ### Stage sums
 
@@ -96,21 +96,21 @@ A stage's gain is gm/Id times its drop at balance, less about 18% for the pair's
 
 Figures from `signoff sim signoff/serlux.toml stages --schematic` at the five corners on the netlists of commit 29ae4e7, with the chain in place (each stage from its own gates, so its coupling is in the stage before it). In test mode the amplifier's operating point does not move, and its worst tail keeps 62 mV at ss_hot. The first stage is the slowest. It must stay small, since its input and its coupling plate may load the buffer no more than the next-stage model did, and it drives a second pair almost three times its width.
 
-The amplifier alone (`la_ac`, driven through the buffer's 190 ohm rppd loads, loaded by the next-stage model and the slicer) gives 21.2 dB at ff_hot to 27.1 dB at ss_cold and 3.16 to 3.33 GHz, with at most 0.3 dB of peaking. The gain misses its 24 dB row at ss_hot and ff_hot and the bandwidth its 5 GHz row at every corner. A design at 40 uA/um met the gain everywhere at the same bandwidth, but its eye closed at ss_hot, and the denser stages were kept for the eye. The five attempts are in `doc/failures.md`.
+The amplifier alone (`la_ac` in the CI run of 29ae4e7, schematic, driven through the buffer's 190 ohm rppd loads, loaded by the next-stage model and the slicer) gives 21.2 dB at ff_hot to 27.1 dB at ss_cold and 3.16 to 3.33 GHz, with at most 0.3 dB of peaking. The gain misses its 24 dB row at ss_hot and ff_hot and the bandwidth its 5 GHz row at every corner. A design at 40 uA/um met the gain everywhere at the same bandwidth, but its eye closed at ss_hot, and the denser stages were kept for the eye. The five attempts are in `doc/failures.md`.
 
 ### Limiting
 
-`la_limit` drives the amplifier alone with 40 mV pp of PRBS7 at 10 Gb/s through the buffer's output resistance, what the buffer gives at 25 uA. The limited swing is read as the settled level at the end of the pattern's run of seven ones less that of the six zeros after it, and every margin is taken against the device's own `vdss` at each time point, which ngspice saves for the PSP model during a transient. The swing is 424 mV at ff_hot to 634 mV at ss_cold, and every tail keeps at least 60 mV (ss_hot). The third stage's pair falls 10 to 20 mV into triode at the limited peak at four corners, while its tail keeps its margin, and the second and fourth pairs keep 59 mV or more. The output stage's pair stays 211 mV or more above saturation, since its I*R is only 0.32 V. With the bias reference moved (`make references` on the netlists of 29ae4e7, schematic), every tail keeps at least 77 mV at the limited peak at 80 uA, but at 120 uA the worst tail keeps 41 mV at ss_hot, under the plan's 50 mV, and at ff_hot the swing falls to 355 to 357 mV at both 80 and 120 uA. Every drop grows with the reference, since the tails mirror it and the loads are fixed, and at ff_hot the second and third pairs then fall into triode. The replicas' PMOS feed sits about 0.15 V under the supply at ss_hot, near its own saturation voltage. A feed four times wider put the gates at 1.05 V and the tails at 72 mV with the reference at 120 uA, but it took the pairs under saturation and the swing at ss_hot from 511 to 378 mV, so it was not kept. The case is listed in `signoff/pending`.
+`la_limit` drives the amplifier alone with 40 mV pp of PRBS7 at 10 Gb/s through the buffer's output resistance, what the buffer gives at 25 uA. The limited swing is read as the settled level at the end of the pattern's run of seven ones less that of the six zeros after it, and every margin is taken against the device's own `vdss` at each time point, which ngspice saves for the PSP model during a transient. In the CI run of 29ae4e7 (schematic) the swing is 424 mV at ff_hot to 634 mV at ss_cold, and every tail keeps at least 60 mV (ss_hot). The third stage's pair falls 10 to 20 mV into triode at the limited peak at four corners, while its tail keeps its margin, and the second and fourth pairs keep 59 mV or more. The output stage's pair stays 211 mV or more above saturation, since its I*R is only 0.32 V. With the bias reference moved (`make references` on the netlists of 29ae4e7, schematic), every tail keeps at least 77 mV at the limited peak at 80 uA, but at 120 uA the worst tail keeps 41 mV at ss_hot, under the plan's 50 mV, and at ff_hot the swing falls to 355 to 357 mV at both 80 and 120 uA. Every drop grows with the reference, since the tails mirror it and the loads are fixed, and at ff_hot the second and third pairs then fall into triode. The replicas' PMOS feed sits about 0.15 V under the supply at ss_hot, near its own saturation voltage. A feed four times wider put the gates at 1.05 V and the tails at 72 mV with the reference at 120 uA, but it took the pairs under saturation and the swing at ss_hot from 511 to 378 mV, so it was not kept. The case is listed in `signoff/pending`.
 
 ### The eye at its output
 
-The `eye` and `eye_small` runs read the same transient at the limiting amplifier's output (`la_eye.txt`), with the TIA core extracted. At 25 uA the inner eye is 168 mV and 0.77 UI at tt, 184 mV and 0.62 UI at ss_cold and 64 mV and 0.52 UI at ss_hot, against rows of 200 mV and 0.55 UI. At 12.5 uA the width is the same within 0.01 UI, since the amplifier limits both. The isolated bits between long runs are what close it: the chain's own 4.15 GHz at ss_hot leaves a single one at about a third of a long run's level at the buffer, and the amplifier's 3.2 GHz takes more off before the later stages limit. A behavioural check with four ideal limiting stages of one pole each on the same buffer waveform gave 218 mV and 0.62 UI with 8 GHz poles, so the eye rows need about 22 GHz of gain-bandwidth a stage.
+The `eye` and `eye_small` runs read the same transient at the limiting amplifier's output (`la_eye.txt`), with the TIA core extracted and the amplifier a schematic. In the CI run of 29ae4e7, at 25 uA the inner eye is 168 mV and 0.77 UI at tt, 184 mV and 0.62 UI at ss_cold and 64 mV and 0.52 UI at ss_hot, against rows of 200 mV and 0.55 UI. At 12.5 uA the width is the same within 0.01 UI, since the amplifier limits both. The isolated bits between long runs are what close it: the chain's own 4.15 GHz at ss_hot leaves a single one at about a third of a long run's level at the buffer, and the amplifier's 3.2 GHz takes more off before the later stages limit. A behavioural check with four ideal limiting stages of one pole each on the ss_hot buffer waveform of that run (a scratch deck, not kept) gave 218 mV and 0.62 UI with 8 GHz poles, so the eye rows need about 22 GHz of gain-bandwidth a stage.
 
 ![Limiting amplifier output at tt](la_eye_tt.png)
 
 ### Test mode through the amplifier
 
-The slicer samples the limiting amplifier's output and keeps its 6 kohm input resistors. `testmode` reads 0 errors and 127 bits at every corner. Its run at ss_cold took 368 s with the TIA core extracted (`signoff sim` on the netlists of 29ae4e7, with other runs on the machine), and in the CI run of 29ae4e7 it took 378 to 445 s a corner, against 490 to 570 s for release 4. `inject` still reads the held injector levels at the buffer output. `startup` ramps the supply from 0 V with the amplifier in place, and at the light step 30 us later the amplifier's output sits within 0.13 mV of zero at every corner and moves by at most 1.9 mV over the last 5 us before it (ss_cold, against a limited swing of 634 mV), so its couplings have settled (CI run of 29ae4e7).
+The slicer samples the limiting amplifier's output and keeps its 6 kohm input resistors. `testmode` reads 0 errors and 127 bits at every corner (CI run of 29ae4e7, TIA core extracted). Its run at ss_cold took 368 s with the TIA core extracted (`signoff sim` on the netlists of 29ae4e7, with other runs on the machine), and in the CI run of 29ae4e7 it took 378 to 445 s a corner, against 490 to 570 s for release 4. `inject` still reads the held injector levels at the buffer output. `startup` ramps the supply from 0 V with the amplifier in place, and at the light step 30 us later the amplifier's output sits within 0.13 mV of zero at every corner and moves by at most 1.9 mV over the last 5 us before it (ss_cold, against a limited swing of 634 mV), so its couplings have settled (CI run of 29ae4e7).
 
 ### What the amplifier did to the chain
 

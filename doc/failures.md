@@ -38,17 +38,17 @@ Each entry is a failure met while building Serlux, with its cause and the fix. F
 
 **Long steering tails carried five times their current.** A 4 by 2 um tail mirrored from vbn carried 10.7 uA where the width ratio gave 2 uA, and the drop on the adj resistors pulled the second-stage gates down until the second tail fell into triode (bandwidth 2.2 GHz at ss_cold). Fix: the tails' size was read from an operating point of the device alone, not from the ratio.
 
-**Gate-bias resistors loading the limiting amplifier.** The first cut of the limiting amplifier copied the TIA's 1 um head segments onto its 1.5 Mohm gate-bias resistors. The kit lumps about 26 fF of such a resistor's body at each end, and behind 3 kohm of head that charge sat on each gate up to about 2 GHz, so each stage rolled off slowly from 0.5 GHz and the amplifier reached only 2.05 GHz at tt. Fix: 20 um heads (about 60 kohm), which move the doublet under the band. The same stages then reached 3.2 GHz.
+**Gate-bias resistors loading the limiting amplifier.** The first cut of the limiting amplifier copied the TIA's 1 um head segments onto its 1.5 Mohm gate-bias resistors. The kit lumps about 26 fF of such a resistor's body at each end, and behind 3 kohm of head that charge sat on each gate up to about 2 GHz, so each stage rolled off slowly from 0.5 GHz and the amplifier reached only 2.05 GHz at tt (`la_ac` on scratch copies of the schematic, as for every figure of this note). Fix: 20 um heads (about 60 kohm), which move the doublet under the band. The same stages then reached 3.2 GHz.
 
 **Replica gate bias above the supply.** A replica like the TIA's, one pair device over a tail-density diode, puts the gates at the pair's Vgs (0.74 V at 40 uA/um, ss_hot) plus the diode's 0.36 V, 1.1 V, which the PMOS feed cannot reach at 1.14 V. Fix: the replica's lower device is a 10 kohm rppd, which stands for the tail's Vds at 0.25 V. The gates then sit at 0.99 to 1.01 V, and every tail keeps 60 mV or more at every corner at balance and at the limited peak.
 
 **Neutralising the limiting amplifier's first pair.** Cross-coupled capacitors on the first pair raised its input capacitance at 5 GHz instead of lowering it, because the stage's own gain has rolled off and turned in phase there, and the buffer then peaked 0.2 dB more. The first pair is left without them. On the later stages 2.5 times Cgd peaked the amplifier 3.4 dB near 2.4 GHz at ss_cold and 4 times peaked it 10 to 17 dB, so they carry 1.8 times.
 
-**Limiting amplifier eye closed at ss_hot.** Stages at 39 to 40 uA/um met the 24 dB gain row at every corner but closed the eye at the limiting amplifier's output at ss_hot (-57 mV, 0.18 UI; the amplifier alone driven by the buffer waveform of the `eye` run). Their swings were far larger than the next stage needs and the long runs were not limited until the output stage, so the isolated bits came out late and small. Fix: the second and third stages at 58 to 59 uA/um with smaller loads (64 mV and 0.52 UI at ss_hot), at the cost of the gain row at ss_hot and ff_hot (see Rows still missed).
+**Limiting amplifier eye closed at ss_hot.** Stages at 39 to 40 uA/um met the 24 dB gain row at every corner but closed the eye at the limiting amplifier's output at ss_hot (-57 mV, 0.18 UI; the amplifier's schematic alone driven by the buffer waveform of an `eye` run with the TIA core extracted, scratch decks). Their swings were far larger than the next stage needs and the long runs were not limited until the output stage, so the isolated bits came out late and small. Fix: the second and third stages at 58 to 59 uA/um with smaller loads (64 mV and 0.52 UI at ss_hot), at the cost of the gain row at ss_hot and ff_hot (see Rows still missed).
 
-**Chain peaking rose when the slicer left the buffer output.** The slicer's 6 kohm input isolation put a frequency-dependent damping on the buffer output (about 0.15 mS near 3 GHz and some 30 fF below 1 GHz). With the slicer on the limiting amplifier's output the chain peaked 1.905 dB at ss_hot against 1.845 dB, with the bandwidth unchanged. Four remedies were tried with `ac` at the five corners. The same 6 kohm and 35 fF kept on the buffer output gave 1.67 dB at ss_hot, and with 12 kohm 1.79 dB, but the bandwidth fell 0.4 to 1.4%. A series resistor of 300 ohm to 1 kohm at the amplifier's input damped it as well but took the amplifier from 3.25 to 2.5 to 2.8 GHz. A neutralised first pair raised the peaking, and a faster buffer with the damping brought the bandwidth back and the peaking up with it. Since the bandwidth rows may not fall, none was kept, and the peaking stays 0.02 to 0.10 dB above release 4's, inside its 2 dB row (listed as open).
+**Chain peaking rose when the slicer left the buffer output.** The slicer's 6 kohm input isolation put a frequency-dependent damping on the buffer output (about 0.15 mS near 3 GHz and some 30 fF below 1 GHz). With the slicer on the limiting amplifier's output the chain peaked 1.905 dB at ss_hot against 1.845 dB, with the bandwidth unchanged. Four remedies were tried with `ac` at the five corners, TIA core extracted, on scratch copies of the schematics. The same 6 kohm and 35 fF kept on the buffer output gave 1.67 dB at ss_hot, and with 12 kohm 1.79 dB, but the bandwidth fell 0.4 to 1.4%. A series resistor of 300 ohm to 1 kohm at the amplifier's input damped it as well but took the amplifier from 3.25 to 2.5 to 2.8 GHz. A neutralised first pair raised the peaking, and a faster buffer with the damping brought the bandwidth back and the peaking up with it. Since the bandwidth rows may not fall, none was kept, and the peaking stays 0.02 to 0.10 dB above release 4's, inside its 2 dB row (listed as open).
 
-**Limiting amplifier with the reference at 120 uA.** Every tail mirrors the chip's reference and every load is a fixed rppd, so each drop grows with the reference. At 120 uA the first tail keeps 42 mV at balance at ss_hot and the worst 41 mV at the limited peak, and at ff_hot the second and third pairs fall into triode and the limited swing drops to 355 mV (`make references`, schematic). A four times wider PMOS feed for the replicas raised the gates to 1.05 V and the tails to 72 mV, but it took the pairs under saturation and the swing at ss_hot from 511 to 378 mV, so it was not kept. Not fixed in this release: loads or tails that track the reference are the lever.
+**Limiting amplifier with the reference at 120 uA.** Every tail mirrors the chip's reference and every load is a fixed rppd, so each drop grows with the reference. At 120 uA the first tail keeps 42 mV at balance at ss_hot and the worst 41 mV at the limited peak, and at ff_hot the second and third pairs fall into triode and the limited swing drops to 355 mV (`make references` on 29ae4e7, schematic). A four times wider PMOS feed for the replicas raised the gates to 1.05 V and the tails to 72 mV, but it took the pairs under saturation and the swing at ss_hot from 511 to 378 mV, so it was not kept. Not fixed in this release: loads or tails that track the reference are the lever.
 
 ## Controller
 
@@ -240,3 +240,7 @@ fastest run and about 1000 s in the slowest, on a loaded machine, and it starts 
 the `ac`, `eye` and `noise` runs. Fix: the deck sets ngspice's default reltol of 1e-3 in
 place of the configuration's 1e-4. With the TIA core extracted the errors, ones, sign and
 done time were unchanged at tt, ss_hot and ff_cold, and the tt run took 419 s against 905 s.
+
+## CI: signoff stopped on the locked out_of_reach records
+
+The first whole `signoff run signoff/serlux.toml` after the lock was copied again ended SIGNOFF FAIL. signoff 1.6c reads each `out_of_reach` entry of a row as the path of a record file, and the lock's bandwidth row gives three sentences, two of them longer than a file name may be (267 and 355 bytes). The stat of such a path raises OSError 36, which signoff does not catch, so its whole spec check ended "signoff itself failed" and its faults check refused every fault aimed at spec. `signoff/tia.toml`, whose entries are shorter, only reports a missing file on its pending row. The lock cannot be edited here, so the item is pending with a reason that starts with "tool:", `scripts/row_gate.py` holds the statuses that signoff writes to its row table before the stop against `signoff/pending`, and each planted fault runs its row's bench through `signoff sim` with the same script as a command fault.
