@@ -45,10 +45,8 @@ cosim: venv
 flow: venv
 	bash flow/run.sh build/flow
 
-# row_gate stands in for the spec check that signoff 1.6c stops on the locked bandwidth row (signoff/pending)
 signoff: cosim layout
 	signoff run $(CONFIG)
-	$(PYTHON) scripts/row_gate.py table build/signoff/serlux/spec/table.md
 	signoff run signoff/tia.toml
 
 # drawn TIA core, build/layout/tia.gds

@@ -66,7 +66,7 @@ The limiting amplifier's rows are the project's own, since the specification nam
 
 The limiting amplifier's stages reach 11 to 18 GHz of gain-bandwidth (`make stages` on 29ae4e7, schematic) against the 25 GHz that the plan's sums need, so it reaches 3.16 to 3.33 GHz. Its gain misses 24 dB at ss_hot and ff_hot, and the eye at its output misses its height row at every corner and its width row at ss_hot. A design at a lower current density met the gain row everywhere, but its eye closed at ss_hot, so the denser one was kept. These lines are listed in `signoff/pending` with their best figures, and the five attempts are in `doc/failures.md`.
 
-signoff 1.6c stops the spec check of `signoff/serlux.toml` with an internal error (file name too long) on the `out_of_reach` records of the locked bandwidth row, which it reads as file paths, and its faults check then refuses every fault aimed at that check. The row table is written before the stop, so `scripts/row_gate.py` holds each row's own status in it against `signoff/pending` (`make signoff`), and each planted fault runs its row's bench through `signoff sim` with the same script. The item is listed in `signoff/pending` with a reason that starts with "tool:".
+The bandwidth rows are held out of reach in the locked limits files, each with three recorded attempts that signoff reads from `doc/reach/`.
 
 The drawn core alone is judged by `signoff run signoff/tia.toml`. In the same CI run it had no DRC error, matched in LVS and caught its planted layout fault, and `tia_ac`, the extracted core alone with the detector, buffer and next stage, read 4.29 GHz at ss_hot to 5.08 GHz at ff_cold, the same as release 4, under its 5 GHz row at four corners. The core is 123.5 by 116.2 um (0.014 mm2). Both configurations end SIGNOFF OPEN, with only listed items failing.
 

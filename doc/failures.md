@@ -243,4 +243,4 @@ done time were unchanged at tt, ss_hot and ff_cold, and the tt run took 419 s ag
 
 ## CI: signoff stopped on the locked out_of_reach records
 
-The first whole `signoff run signoff/serlux.toml` after the lock was copied again ended SIGNOFF FAIL. signoff 1.6c reads each `out_of_reach` entry of a row as the path of a record file, and the lock's bandwidth row gives three sentences, two of them longer than a file name may be (267 and 355 bytes). The stat of such a path raises OSError 36, which signoff does not catch, so its whole spec check ended "signoff itself failed" and its faults check refused every fault aimed at spec. `signoff/tia.toml`, whose entries are shorter, only reports a missing file on its pending row. The lock cannot be edited here, so the item is pending with a reason that starts with "tool:", `scripts/row_gate.py` holds the statuses that signoff writes to its row table before the stop against `signoff/pending`, and each planted fault runs its row's bench through `signoff sim` with the same script as a command fault.
+The first whole `signoff run signoff/serlux.toml` after the lock was copied again ended SIGNOFF FAIL. signoff 1.6c reads each `out_of_reach` entry of a row as the path of a record file, and the lock's bandwidth row gives three sentences, two of them longer than a file name may be (267 and 355 bytes). The stat of such a path raises OSError 36, which signoff does not catch, so its whole spec check ended "signoff itself failed" and its faults check refused every fault aimed at spec. `signoff/tia.toml`, whose entries are shorter, only reports a missing file on its pending row. The lock cannot be edited here, so the item is pending with a reason that starts with "tool:", `scripts/row_gate.py` holds the statuses that signoff writes to its row table before the stop against `signoff/pending`, and each planted fault runs its row's bench through `signoff sim` with the same script as a command fault. Fix: the lock now names a record file for each attempt, which the project writes in `doc/reach/`, so the stand-in and the command faults were removed and every fault again names its row.
