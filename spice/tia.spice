@@ -5,8 +5,8 @@
 xm1a d1n inp t1 vss sg13_lv_nmos w=56u l=0.13u ng=28 $ 2.0 mA at gm/Id near 8; 28 fingers split into four equal common-centroid units
 xm1b d1p inn t1 vss sg13_lv_nmos w=56u l=0.13u ng=28 $ matches xm1a
 xt1 t1 vbn vss vss sg13_lv_nmos w=1660u l=0.25u ng=166 $ 4.0 mA at tt; 2.5 uA/um keeps vdsat low enough for t1 at ss_hot, and 10 um fingers keep the drawn core's device count down
-xr1a vdd d1n vss rppd w=4u l=4.6u $ 310 ohm; rppd barely moves with temperature, so drop1 stays near 0.5 V and the pair keeps its Vds at ff_hot
-xr1b vdd d1p vss rppd w=4u l=4.6u $ matches xr1a
+xr1a vdd d1n vss rppd w=4u l=4.3u $ 296 ohm at tt; its pole keeps the peaking under 2 dB with the tails at full current (slow devices, 1.26 V, 85 C); rppd barely moves with temperature, so the pair keeps its Vds at ff_hot
+xr1b vdd d1p vss rppd w=4u l=4.3u $ matches xr1a
 xb1a d1n vbp1 vdd vdd sg13_lv_pmos w=20u l=0.25u ng=10 $ 0.43 mA bleeder, so the loads carry less than the pair
 xb1b d1p vbp1 vdd vdd sg13_lv_pmos w=20u l=0.25u ng=10 $ matches xb1a
 xn1a inp d1p cap_cmim w=1.7u l=1.7u $ 4.4 fF, the smallest its TopMetal1 allows; 8.6 fF peaked 2.4 dB at ss_hot on the drawn core
@@ -41,8 +41,8 @@ xrd vbpr vbpr vdd vdd sg13_lv_pmos w=4u l=0.5u $ mirror diode, the size of xrs; 
 xrn vbpr vbn vss vss sg13_lv_nmos w=16u l=0.25u ng=2 $ 42 uA from vbn through xrd
 
 * feedback from each output to the opposite input
-xrfa outp inn vss rsil w=0.5u l=59u $ 840 ohm, sets the transimpedance and the input pole
-xrfb outn inp vss rsil w=0.5u l=59u $ matches xrfa
+xrfa outp inn vss rsil w=0.5u l=57.5u $ 792 ohm at tt, sets the transimpedance and the input pole
+xrfb outn inp vss rsil w=0.5u l=57.5u $ matches xrfa
 
 * bleeder gate references
 xnr1 vbp1 vbn vss vss sg13_lv_nmos w=12.4u l=0.25u ng=2 $ 28 uA
