@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any circuit was designed, reviewers who saw only the specification and the plan worked concrete cases through it. This table keeps each finding, what was changed, and the run that now covers it. A second reading of the plan added one case on the noise budget (row 13), a second round after release 1 added rows 14 to 19, a third round after release 3, on the coupled second stage, added rows 20 to 24, and a fourth round after release 4, on the limiting amplifier, added rows 25 to 27. Release numbers refer to the project's five releases.
+Before any circuit was designed, reviewers who saw only the specification and the plan worked concrete cases through it. This table keeps each finding, what was changed, and the run that now covers it. A second reading of the plan added one case on the noise budget (row 13), a second round after release 1 added rows 14 to 19, a third round after release 3, on the coupled second stage, added rows 20 to 24, a fourth round after release 4, on the limiting amplifier, added rows 25 to 27, and row 28 came after release 5. Release numbers refer to the project's five releases.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ Before any circuit was designed, reviewers who saw only the specification and th
    * - 23
      - The buffer's tail falls with the output common mode.
      - medium
-     - ``stages`` prints the buffer's margin beside t1. Both tails mirror vbn at 2.5 uA/um, which lowered their saturation voltage by about 20 mV, and the buffer pair is a little wider. At ss_hot the first tail keeps 44 mV and the buffer's 54 mV, and 38 mV for the first tail in test mode, under the plan's 50 mV (listed in signoff/pending).
+     - ``stages`` prints the buffer's margin beside t1. Both tails mirror vbn at 2.5 uA/um, which lowered their saturation voltage by about 20 mV, and the buffer pair is a little wider. At ss_hot the first tail keeps 46 mV and the buffer's 54 mV, and 40 mV for the first tail in test mode, under the plan's 50 mV (listed in signoff/pending).
      - ``stages`` at every corner, in test mode and with the reference at 80 and 120 uA.
    * - 24
      - A held test-mode level shows no signal through the coupled chain, so a sign check from an operating point fails a good die or passes a dead injector.
@@ -147,3 +147,8 @@ Before any circuit was designed, reviewers who saw only the specification and th
      - medium
      - The output stage's I*R is about 0.32 V, for 424 to 634 mV peak to peak differential (schematic, CI run of 29ae4e7). The coupled gates sit at the replica's level plus half the input swing, and every tail keeps at least 60 mV at the limited peak. The third stage's pair still falls 10 to 20 mV into triode at the limited peak at four corners, and with the reference at 120 uA the worst tail keeps 41 mV at ss_hot and the swing falls to 355 mV at ff_hot. Both are printed, recorded in doc/design.md and listed as open.
      - ``la_limit`` at every corner (``la_swing``, ``la_tail_margin``, each pair's margin printed), and with the reference at 80 and 120 uA (``make references``).
+   * - 28
+     - Slow devices at 1.26 V and 85 C peak the chain 2.01 dB, a pairing the locked corners never run.
+     - low
+     - First-stage loads at 4.3 um and RF at 57.5 um (1.87 dB).
+     - ``ac`` and ``noise`` rows at the crossed supplies (``peaking_slow_high_supply``).

@@ -14,31 +14,31 @@ Light on `pd` makes the differential output positive at the TIA, the buffer and 
 
 ## Results
 
-Release 5 adds the limiting amplifier on transistors behind the buffer, moves the slicer to its output so that test mode covers it, and reads the eye at both outputs. The tables are from one whole `signoff run signoff/serlux.toml`, run by `.ci/run` on commit 29ae4e7 in a fresh clone on 8 cores. The commits after it in this release change only comments, documents, the `stages` design aid and the `eye`, `plots` and `references` targets, not the circuit or any row's bench. The CI run of c2ae20d gave the same figures. The TIA core is extracted from its layout (Magic, capacitance only) in every bench, and the other blocks, the limiting amplifier among them, are schematics with estimated wire loads. signoff's own table calls these rows schematic, since not every block is drawn. The `tia_loop`, `model`, `logic` and `flow` figures come from the project's own commands, on the same extracted core where they simulate the chain. The corners are tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and 0 C, resistors and capacitors at wcs) and ff_cold and ff_hot (1.26 V, 0 and 85 C, bcs).
+Release 5 adds the limiting amplifier on transistors behind the buffer, moves the slicer to its output so that test mode covers it, and reads the eye at both outputs. Its last change sets the TIA's damping for the tails at full current, so that the chain keeps its peaking row with slow devices at 1.26 V as well. The tables are from one whole `signoff run signoff/serlux.toml` on a clean clone of commit 0a4550c on 8 cores. The TIA core is extracted from its layout (Magic, capacitance only) in every bench, and the other blocks, the limiting amplifier among them, are schematics with estimated wire loads. signoff's own table calls these rows schematic, since not every block is drawn. The `tia_loop`, `model`, `logic` and `flow` figures come from the project's own commands, on the same extracted core where they simulate the chain. The corners are tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and 0 C, resistors and capacitors at wcs) and ff_cold and ff_hot (1.26 V, 0 and 85 C, bcs).
 
 The rows of the specification, read at the buffer output:
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance at 100 MHz | at least 56 | dBohm | 61.9 | 64.1 | 62.6 | 59.8 | 61.4 | `ac` |
-| 3-dB bandwidth (held out of reach in the lock) | at least 5 | GHz | 4.62 | 4.15 | 4.59 | 4.75 | 4.31 | `ac` |
-| peaking | at most 2 | dB | 0.956 | 1.91 | 1.57 | 0.071 | 0.275 | `ac` |
-| low-frequency corner | at most 1 | MHz | 0.094 | 0.071 | 0.060 | 0.156 | 0.192 | `ac` |
-| eye height, 25 uA pp | at least 8 | mV | 21.5 | 17.2 | 21.3 | 19.4 | 18.4 | `eye` |
-| eye width, 25 uA pp | at least 0.6 | UI | 0.763 | 0.621 | 0.714 | 0.841 | 0.810 | `eye` |
-| input noise, 1 MHz to 7.5 GHz | at most 2 | uA | 1.67 | 1.88 | 1.59 | 1.67 | 1.93 | `noise` |
-| TIA loop phase margin | at least 30 | deg | 49.9 | 45.3 | 45.5 | 57.2 | 57.5 | `tia_loop` |
-| TIA common-mode loop gain, peak | at most 0.5 | V/V | 0.373 | 0.382 | 0.416 | 0.342 | 0.314 | `tia_loop` |
-| offset loop phase margin | at least 60 | deg | 79.2 | 78.8 | 72.8 | 83.4 | 87.4 | `dc_loop` |
-| transimpedance after start-up | at least 56 | dBohm | 61.9 | 64.1 | 62.6 | 59.8 | 61.3 | `startup` |
+| transimpedance at 100 MHz | at least 56 | dBohm | 61.7 | 63.8 | 62.4 | 59.6 | 61.2 | `ac` |
+| 3-dB bandwidth (held out of reach in the lock) | at least 5 | GHz | 4.64 | 4.16 | 4.60 | 4.81 | 4.37 | `ac` |
+| peaking | at most 2 | dB | 0.866 | 1.75 | 1.42 | 0.0729 | 0.290 | `ac` |
+| low-frequency corner | at most 1 | MHz | 0.0959 | 0.0731 | 0.0613 | 0.156 | 0.191 | `ac` |
+| eye height, 25 uA pp | at least 8 | mV | 21.3 | 17.4 | 21.2 | 19.4 | 18.6 | `eye` |
+| eye width, 25 uA pp | at least 0.6 | UI | 0.771 | 0.641 | 0.727 | 0.842 | 0.811 | `eye` |
+| input noise, 1 MHz to 7.5 GHz | at most 2 | uA | 1.68 | 1.89 | 1.60 | 1.66 | 1.92 | `noise` |
+| TIA loop phase margin | at least 30 | deg | 50.6 | 46.4 | 46.5 | 57.1 | 57.2 | `tia_loop` |
+| TIA common-mode loop gain, peak | at most 0.5 | V/V | 0.373 | 0.380 | 0.414 | 0.348 | 0.320 | `tia_loop` |
+| offset loop phase margin | at least 60 | deg | 79.5 | 79.3 | 73.3 | 83.5 | 87.4 | `dc_loop` |
+| transimpedance after start-up | at least 56 | dBohm | 61.7 | 63.8 | 62.4 | 59.6 | 61.1 | `startup` |
 | test-mode errors in one PRBS7 period | at most 0 | errors | 0 | 0 | 0 | 0 | 0 | `testmode` |
 | bits compared | at least 127 | bits | 127 | 127 | 127 | 127 | 127 | `testmode` |
-| test-mode swing, each injector pin held alone (project row) | at least 20 | mV | 31.8 | 38.5 | 32.2 | 26.2 | 31.6 | `inject` |
-| eye height, 12.5 uA pp (stretch) | at least 4 | mV | 10.7 | 8.60 | 10.6 | 9.71 | 9.18 | `eye_small` |
-| eye width, 12.5 uA pp (stretch) | at least 0.5 | UI | 0.735 | 0.581 | 0.692 | 0.806 | 0.765 | `eye_small` |
-| output offset, 30 mismatch samples at tt, worst | at most 10 | mV | 6.29 |  |  |  |  | `offset` |
+| test-mode swing, each injector pin held alone (project row) | at least 20 | mV | 30.8 | 37.3 | 31.2 | 25.5 | 30.7 | `inject` |
+| eye height, 12.5 uA pp (stretch) | at least 4 | mV | 10.7 | 8.70 | 10.6 | 9.69 | 9.32 | `eye_small` |
+| eye width, 12.5 uA pp (stretch) | at least 0.5 | UI | 0.742 | 0.601 | 0.704 | 0.808 | 0.767 | `eye_small` |
+| output offset, 30 mismatch samples at tt, worst | at most 10 | mV | 6.85 |  |  |  |  | `offset` |
 | supply power, test mode off | at most 28 | mW | 20.9 |  |  |  |  | `power` |
-| model bandwidth against the chain | at most 10 | % | 1.37 | 2.64 | 1.91 | 0.405 | 0.442 | `model` |
+| model bandwidth against the chain | at most 10 | % | 1.58 | 2.75 | 2.00 | 0.210 | 0.353 | `model` |
 | controller bench failures, around the model | at most 0 | failures | 0 |  |  |  |  | `logic` |
 | controller outputs unknown after reset, Icarus | at most 0 | outputs | 0 |  |  |  |  | `logic` |
 | controller routing violations | at most 0 | violations | 0 |  |  |  |  | `flow` |
@@ -47,7 +47,15 @@ The rows of the specification, read at the buffer output:
 | controller setup slack, fast Liberty, 5% derate | at least 0 | ns | 0.600 |  |  |  |  | `flow` |
 | controller hold slack, fast Liberty, 5% derate | at least 0 | ns | 0.117 |  |  |  |  | `flow` |
 
-The bandwidth row misses at every corner (4.15 to 4.75 GHz). The lock holds it out of reach after eleven recorded attempts (`doc/failures.md`), and it is printed with its best figures, which the limiting amplifier leaves unchanged. Every other row is met. Against the CI run of release 4 (a42e270) every figure is within 1% or better except three, all inside their rows: the peaking is 0.02 to 0.10 dB higher, the TIA's common-mode loop 1.2 to 1.8% higher and the model's bandwidth error 0.1 to 0.2 points higher at tt and ss_cold. The slicer's isolated input used to damp the buffer output, and every remedy tried cost bandwidth (`doc/design.md`, What the amplifier did to the chain). The power now includes the limiting amplifier's 8.6 mA (20.9 mW in all at tt). The stretch bandwidth (6 GHz at tt) is missed, and the small eye (stretch) is met at every corner.
+The supply and temperature ranges cross the locked corners, which pair slow devices only with 1.14 V and fast devices only with 1.26 V. Six rows of the project's configuration run `ac` and `noise` at the other pairings, slow devices with wcs passives and fast devices with bcs passives, against the specification's limits:
+
+| row | limit | unit | slow, 1.26 V, 0 C | slow, 1.26 V, 85 C | fast, 1.14 V, 0 C | fast, 1.14 V, 85 C | bench |
+|---|---|---|---|---|---|---|---|
+| transimpedance at 100 MHz | at least 56 | dBohm | 63.0 | 64.4 | 59.1 | 60.7 | `ac` |
+| peaking | at most 2 | dB | 1.50 | 1.87 | 0.143 | 0.352 | `ac` |
+| input noise, 1 MHz to 7.5 GHz | at most 2 | uA | 1.54 | 1.81 | 1.69 | 1.95 | `noise` |
+
+The bandwidth row misses at every corner (4.16 to 4.81 GHz). The lock holds it out of reach after eleven recorded attempts (`doc/failures.md`, with a record of each of the last three in `doc/reach/`), and it is printed with its best figures. Every other row is met. With slow devices at 1.26 V and 85 C the chain used to peak 2.008 dB, over its row, and the first-stage loads and the feedback resistors were shortened (`doc/design.md`, Damping over the supply range). Against release 5's first CI run (29ae4e7) that change lowered the peaking by 0.09 to 0.15 dB at tt and the slow corners and raised the bandwidth by 0.01 to 0.06 GHz at every corner. It also moved six figures the wrong way by more than 1%, all inside their rows: the test-mode swing is 3% lower, the offset's worst sample is 6.85 mV against 6.29 mV, the low-frequency corner is 2 to 3% higher and the model's bandwidth error 0.1 to 0.2 points higher at tt and the slow corners, and at the fast corners the common-mode loop is 1.6 to 1.8% higher and the peaking 0.002 to 0.015 dB higher. At the fast corners the peaking is still 0.07 to 0.12 dB above release 4's (a42e270), because the slicer's isolated input no longer damps the buffer output (`doc/design.md`, What the amplifier did to the chain). The power includes the limiting amplifier's 8.6 mA (20.9 mW in all at tt). The stretch bandwidth (6 GHz at tt) is missed, and the small eye (stretch) is met at every corner.
 
 The limiting amplifier's rows are the project's own, since the specification names the amplifier as later work:
 
@@ -60,25 +68,25 @@ The limiting amplifier's rows are the project's own, since the specification nam
 | limited swing, peak to peak differential | at least 400 | mV | 576 | 511 | 634 | 573 | 424 | `la_limit` |
 | worst tail margin over the limited pattern | at least 50 | mV | 122 | 60.2 | 84.2 | 166 | 145 | `la_limit` |
 | output offset, 30 mismatch samples at tt, worst | at most 25 | mV | 8.20 |  |  |  |  | `la_offset` |
-| eye height at its output, 25 uA pp | at least 200 | mV | 168 | 64.4 | 184 | 158 | 97.7 | `eye` |
-| eye width at its output, 25 uA pp | at least 0.55 | UI | 0.766 | 0.519 | 0.624 | 0.898 | 0.852 | `eye` |
-| eye width at its output, 12.5 uA pp (stretch) | at least 0.5 | UI | 0.767 | 0.521 | 0.625 | 0.898 | 0.853 | `eye_small` |
+| eye height at its output, 25 uA pp | at least 200 | mV | 167 | 69.1 | 183 | 159 | 100 | `eye` |
+| eye width at its output, 25 uA pp | at least 0.55 | UI | 0.780 | 0.546 | 0.646 | 0.902 | 0.856 | `eye` |
+| eye width at its output, 12.5 uA pp (stretch) | at least 0.5 | UI | 0.781 | 0.548 | 0.647 | 0.903 | 0.857 | `eye_small` |
 
-The limiting amplifier's stages reach 11 to 18 GHz of gain-bandwidth (`make stages` on 29ae4e7, schematic) against the 25 GHz that the plan's sums need, so it reaches 3.16 to 3.33 GHz. Its gain misses 24 dB at ss_hot and ff_hot, and the eye at its output misses its height row at every corner and its width row at ss_hot. A design at a lower current density met the gain row everywhere, but its eye closed at ss_hot, so the denser one was kept. These lines are listed in `signoff/pending` with their best figures, and the five attempts are in `doc/failures.md`.
+The limiting amplifier's stages reach 11 to 18 GHz of gain-bandwidth (`make stages` on 29ae4e7, schematic) against the 25 GHz that the plan's sums need, so it reaches 3.16 to 3.33 GHz. Its gain misses 24 dB at ss_hot and ff_hot, and the eye at its output misses its height row at every corner and its width row at ss_hot (0.546 UI). A design at a lower current density met the gain row everywhere, but its eye closed at ss_hot, so the denser one was kept. These lines are listed in `signoff/pending` with their best figures, and the five attempts are in `doc/failures.md`.
 
 The bandwidth rows are held out of reach in the locked limits files, each with three recorded attempts that signoff reads from `doc/reach/`.
 
-The drawn core alone is judged by `signoff run signoff/tia.toml`. In the same CI run it had no DRC error, matched in LVS and caught its planted layout fault, and `tia_ac`, the extracted core alone with the detector, buffer and next stage, read 4.29 GHz at ss_hot to 5.08 GHz at ff_cold, the same as release 4, under its 5 GHz row at four corners. The core is 123.5 by 116.2 um (0.014 mm2). Both configurations end SIGNOFF OPEN, with only listed items failing.
+The drawn core alone is judged by `signoff run signoff/tia.toml`. On the same clone it had no DRC error, matched in LVS and caught its planted layout fault, and `tia_ac`, the extracted core alone with the detector, buffer and next stage, read 4.30 GHz at ss_hot to 5.12 GHz at ff_cold (4.29 to 5.08 GHz before the damping change), under its 5 GHz row at four corners. The core is 120.5 by 116.2 um (0.014 mm2). Both configurations end SIGNOFF OPEN, with only listed items failing.
 
 The `logic` and `flow` rows are judged once, with no corner: the controller's benches run on the model fitted at tt, and the flow loads its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The model covers the chain up to the buffer, and its figures are its bandwidth against the chain's at the same corner.
 
-`.ci/run` took 20.3 minutes on 8 cores on a clean clone of 29ae4e7 with an empty HOME and `../shared` beside it: the Python environment half a minute, the unit tests 2.4 minutes, the controller's bench, the cosimulation build and the layout under a minute, the spec check of `signoff/serlux.toml` 16.2 minutes (`testmode` at 378 to 445 s a corner, `eye` and `eye_small` at 365 to 415 s), its six planted faults 1.0 minute, and `scripts/row_gate.py` and `signoff/tia.toml` under a minute. All six faults were caught through their rows (disconnected injector, buffer tail, feedback resistors at half length, the TIA's coupling capacitors and the limiting amplifier's second coupling capacitors each a hundredth of their area, checker at a fixed latency), and so was the layout fault of `signoff/tia.toml`.
+`.ci/run` took 20.3 minutes on 8 cores on a clean clone of 29ae4e7, release 5's first CI run, with an empty HOME and `../shared` beside it: the Python environment half a minute, the unit tests 2.4 minutes, the controller's bench, the cosimulation build and the layout under a minute, the spec check of `signoff/serlux.toml` 16.2 minutes (`testmode` at 378 to 445 s a corner, `eye` and `eye_small` at 365 to 415 s), its six planted faults 1.0 minute, and the rest under a minute. All six faults were caught through their rows (disconnected injector, buffer tail, feedback resistors at half length, the TIA's coupling capacitors and the limiting amplifier's second coupling capacitors each a hundredth of their area, checker at a fixed latency), and so was the layout fault of `signoff/tia.toml`. On 0a4550c the spec check of `signoff/serlux.toml` took 13.2 minutes and its six faults 51 s, each caught through its own row (`signoff run` on a clean clone, outside CI).
 
-Runs outside CI on this release's netlists are recorded in `doc/design.md`: the limiting amplifier's stage sums (`make stages`), `testmode` at ss_cold (0 errors, 127 bits, 368 s with the TIA core extracted) and the reference at 80, 120 and 140 uA (`make references`, every tail of the limiting amplifier keeps 77 mV or more at 80 uA, but at 120 uA the worst keeps 41 mV at ss_hot, and the limited swing falls to 355 mV at ff_hot at both, which is listed as open). The crossed corners, `make testmode-mismatch`, the sensitivity run with Rs = 250 ohm, the overload sweep and the model's long runs were made on commit 6b8fbb8 (release 4) and were not repeated with the limiting amplifier in place. Their figures at the buffer output stand for this release only as far as the table above shows the chain unchanged, and the datasheet gives them.
+Runs outside CI on this release's netlists are recorded in `doc/design.md`. With the TIA's new loads, `stages`, `tia_loop`, `startup`, `ac` and `noise` were run again on the schematic of 0a4550c. Before that change, on 29ae4e7, the runs were the limiting amplifier's stage sums (`make stages`), `testmode` at ss_cold (0 errors, 127 bits, 368 s with the TIA core extracted) and the reference at 80, 120 and 140 uA (`make references`, every tail of the limiting amplifier keeps 77 mV or more at 80 uA, but at 120 uA the worst keeps 41 mV at ss_hot, and the limited swing falls to 355 mV at ff_hot at both, which is listed as open). The crossed corners of `make crossed`, `make testmode-mismatch`, the sensitivity run with Rs = 250 ohm, the overload sweep and the model's long runs were made on commit 6b8fbb8 (release 4) and were not repeated with the limiting amplifier or the TIA's new loads in place. Their figures at the buffer output stand for this release only as far as the table above shows the chain unchanged, and the datasheet gives them.
 
 ![Limiting amplifier output, typical](doc/la_eye_tt.png)
 
-The limiting amplifier's eye is drawn from that CI run's `eye` output at tt by `scripts/plot_eye.py`. The buffer's eye and the chain response below are drawn from the CI run of f244926 (release 4), whose figures at the buffer output are within 1% of the table above (`make datasheet-plots` on a run folder draws them all again).
+The limiting amplifier's eye is drawn from the `eye` output of the run of 0a4550c at tt by `scripts/plot_eye.py`. The buffer's eye and the chain response below are the datasheet's curves, drawn from the CI run of f244926 (release 4). Against that run the table above has 0.03 to 0.12 dB less peaking at tt and the slow corners and 0.01 to 0.07 GHz more bandwidth at every corner (`make datasheet-plots` on a run folder draws them all again).
 
 ![Typical eye at the buffer output](doc/eye_tt.png)
 

@@ -26,19 +26,19 @@ Inside the closed loop the far side of Cc is not quiet. A change v at a gate ret
 
 ### Headroom
 
-The freed drop went into the first stage, whose loads are now rppd. rsil rises about 26% from 0 to 85 C, and with rsil loads the first pair kept only 24 mV of Vds margin at ff_hot, where drop1 is largest and Vgs1 smallest. rppd barely moves with temperature, so the pair's margin is now at least 76 mV at every corner with the average light applied.
+The freed drop went into the first stage, whose loads are now rppd. rsil rises about 26% from 0 to 85 C, and with rsil loads the first pair kept only 24 mV of Vds margin at ff_hot, where drop1 is largest and Vgs1 smallest. rppd barely moves with temperature, so the pair's margin is now at least 107 mV at every corner with the average light applied.
 
 The first tail and the buffer's tail both sit at the output common mode less a Vgs (t1 through RF, which carries no DC except the light's), so drop2 sets both. The first search put them at 0 mV at ss_hot with 240 to 275 ohm second loads. The fix was the bias density. The bias diode is now 40 um at l = 0.25 um for 100 uA (2.5 uA/um) and every tail mirrors it at that density, which lowered each tail's saturation voltage and gave both tails about 20 mV at ss_hot. The tails are 1.6 times as wide as before for the same currents. At 2 uA/um the margins were 8 mV better, but the tails' capacitance let the common-mode loop of the drawn core reach 0.54 at ss_cold, over its 0.5 row. The tails are drawn in 10 um fingers, like the diode, because the extracted core lists every finger as a device. In 4 um fingers the drawn core held 937 NMOS and `testmode` took 20 minutes a corner.
 
 | corner | stage 1 gain, pole | stage 2 gain, pole | buffer gain, pole | core gain | tail margins (V), t1, t2, buffer | first pair (V) | worst in test mode (V) | input, d1, gate, output common mode (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11.1 dB, 5.57 GHz | 3.9 dB, 7.39 GHz | 5.3 dB, 14.2 GHz | 5.43 | 0.167, 0.171, 0.179 | 0.172 | 0.162 | 0.997, 0.713, 0.954, 0.992 |
-| ss_hot | 11.0 dB, 4.56 GHz | 5.4 dB, 5.91 GHz | 4.7 dB, 13.0 GHz | 6.47 | 0.044, 0.117, 0.054 | 0.252 | 0.038 | 0.888, 0.688, 0.940, 0.881 |
-| ss_cold | 11.9 dB, 4.69 GHz | 3.9 dB, 7.01 GHz | 5.5 dB, 12.8 GHz | 5.97 | 0.107, 0.124, 0.116 | 0.246 | 0.102 | 0.957, 0.691, 0.937, 0.952 |
-| ff_cold | 10.6 dB, 6.82 GHz | 2.5 dB, 8.96 GHz | 5.5 dB, 15.5 GHz | 4.36 | 0.276, 0.204, 0.291 | 0.097 | 0.121 | 1.087, 0.746, 0.942, 1.083 |
-| ff_hot | 9.4 dB, 7.37 GHz | 3.9 dB, 7.44 GHz | 4.8 dB, 15.9 GHz | 4.47 | 0.223, 0.164, 0.240 | 0.076 | 0.105 | 1.034, 0.729, 0.898, 1.029 |
+| tt | 10.8 dB, 5.76 GHz | 3.8 dB, 7.44 GHz | 5.3 dB, 15.4 GHz | 5.23 | 0.168, 0.171, 0.179 | 0.201 | 0.164 | 0.997, 0.741, 0.954, 0.992 |
+| ss_hot | 10.7 dB, 4.81 GHz | 5.4 dB, 5.95 GHz | 4.7 dB, 14.2 GHz | 6.15 | 0.046, 0.117, 0.054 | 0.279 | 0.040 | 0.887, 0.714, 0.940, 0.881 |
+| ss_cold | 11.5 dB, 4.94 GHz | 3.9 dB, 7.06 GHz | 5.5 dB, 14.0 GHz | 5.67 | 0.108, 0.124, 0.116 | 0.273 | 0.103 | 0.957, 0.717, 0.937, 0.952 |
+| ff_cold | 10.5 dB, 6.83 GHz | 2.5 dB, 9.00 GHz | 5.5 dB, 16.9 GHz | 4.31 | 0.278, 0.204, 0.291 | 0.127 | 0.149 | 1.087, 0.775, 0.942, 1.083 |
+| ff_hot | 9.5 dB, 7.25 GHz | 3.9 dB, 7.48 GHz | 4.8 dB, 17.1 GHz | 4.48 | 0.226, 0.164, 0.241 | 0.107 | 0.134 | 1.034, 0.759, 0.898, 1.029 |
 
-Figures from `signoff sim signoff/serlux.toml stages --schematic` at the five corners (`make stages`) on the netlists of commit 9b4358d. A margin is Vds less the model's `vdss`, taken with the 12.5 uA average applied, and the first pair's is the worse of its two sides. The core gain includes the coupling divider. In test mode both inputs carry 12.5 uA more through RF, and the first tail at ss_hot keeps 38 mV, under the plan's 50 mV, and 44 mV with test mode off.
+Figures from `signoff sim signoff/serlux.toml stages --schematic` at the five corners (`make stages`) on the netlists of commit 0a4550c. A margin is Vds less the model's `vdss`, taken with the 12.5 uA average applied, and the first pair's is the worse of its two sides. The core gain includes the coupling divider. In test mode both inputs carry 12.5 uA more through RF, and the first tail at ss_hot keeps 40 mV, under the plan's 50 mV, and 46 mV with test mode off.
 
 ### Sizes
 
@@ -46,7 +46,7 @@ Figures from `signoff sim signoff/serlux.toml stages --schematic` at the five co
 |---|---|---|
 | xm1a, xm1b | 56/0.13 um, 28 fingers | 2.0 mA at gm/Id near 8, four equal common-centroid units |
 | xt1 | 1660/0.25 um in 10 um fingers | 4.0 mA at tt, 2.5 uA/um |
-| xr1a, xr1b | rppd 4 x 4.6 um, about 310 ohm | flat with temperature, about 0.5 V of drop |
+| xr1a, xr1b | rppd 4 x 4.3 um, 296 ohm at tt | the first stage's pole, which sets the loop's damping, and flat with temperature |
 | xb1a, xb1b | 20/0.25 um | 0.43 mA bleeders |
 | xn1a, xn1b | 1.7 x 1.7 um cmim, 4.4 fF | the smallest the TopMetal1 rule allows; 8.6 fF peaked 2.4 dB at ss_hot once drawn |
 | xca, xcb | 40 x 40 um cmim, 2.4 pF | coupling, 30 times the second pair's gate, Metal5 bottom plate on d1 |
@@ -57,11 +57,29 @@ Figures from `signoff sim signoff/serlux.toml stages --schematic` at the five co
 | xb2a, xb2b | 24/0.25 um | 0.27 mA bleeders |
 | xn2a, xn2b | 1.7 x 1.7 um cmim, 4.4 fF | under-neutralised, since 14 fF peaked 2.0 dB at ss_hot once drawn |
 | xrr, xrt | 1/0.13 um, 11.2/0.25 um | the replica, fed 26 uA by xrs |
-| xrfa, xrfb | rsil 0.5 x 59 um, 840 ohm | transimpedance and input pole |
+| xrfa, xrfb | rsil 0.5 x 57.5 um, 792 ohm at tt | transimpedance and input pole |
+
+### Damping over the supply range
+
+The locked corners pair slow devices only with 1.14 V, where the first tail sits near its saturation edge. At 1.26 V every tail carries more, the core gain rises (6.15 at 1.14 V and 6.56 at 1.26 V with slow devices at 85 C, `stages` on the schematic of 0a4550c), and the loop's damping falls with it. With 4.6 um first-stage loads and 59 um feedback resistors the chain peaked 1.905 dB at ss_hot and 2.008 dB with slow devices at 1.26 V and 85 C, over the 2 dB row (`ac`, TIA core extracted). The damping is therefore set for the tails at full current.
+
+The first-stage load sets the amplifier's slowest pole (4.8 GHz at ss_hot). A shorter load moves that pole up and takes the stage gain down, which damps the loop and costs little bandwidth, since the loop's natural frequency goes as the square root of the core gain times that pole. The feedback resistors then give the bandwidth back, at 0.2 to 0.3 dB of transimpedance. Single-size steps on the extracted core showed what each lever does at the worst point (slow devices, 1.26 V, 85 C) and to the bandwidth at ss_hot and ff_cold:
+
+| change | peaking at the worst point (dB) | bandwidth at ss_hot (GHz) | bandwidth at ff_cold (GHz) |
+|---|---|---|---|
+| none (4.6 um loads, 59 um RF) | 2.008 | 4.152 | 4.753 |
+| first-stage loads at 4.4 um | 1.897 | 4.126 | 4.758 |
+| RF at 57 um | 2.048 | 4.216 | 4.826 |
+| first tail at 1720 um | 1.982 | 4.170 | 4.715 |
+| second tail at 900 um | 1.855 | 4.091 | 4.609 |
+| second loads at 33 um | 1.851 | 4.123 | 4.672 |
+| kept: loads at 4.3 um, RF at 57.5 um | 1.870 | 4.160 | 4.809 |
+
+Figures from `signoff sim signoff/serlux.toml ac` on scratch copies of the netlists of commit 9ce614f, each drawn and extracted again, and the kept row from the run of 0a4550c. The kept sizes hold the bandwidth at or above its earlier figure at every corner, and the noise moves by 1% or less. The second tail and the second loads damp the loop just as well, but they take the bandwidth at ff_cold down with them. A wider first tail loses bandwidth at ff_cold too, and its own margin at ss_hot falls from 44 to 40 mV (`stages`, schematic). The six rows for the crossed supplies are in the README's table.
 
 ### What the headroom still costs
 
-On the schematic the chain reaches 4.51 to 5.04 GHz against 4.14 to 4.40 GHz for release 3's schematic, with 1.46 to 1.78 uA of noise against 1.73 to 1.93 uA (`ac`, `noise`, schematic). The plan aimed at 5.8 GHz at ss_hot. Four attempts are recorded in `doc/failures.md` (bandwidth, attempts 8 to 11). With every margin let go to zero, a search over 13 sizes found 4.86 to 5.40 GHz at the same noise, so even the freed headroom gives about 0.5 GHz at most, and the core gain of 4.4 to 6.5 stays well under the reference's 10. Wider second pairs and larger second loads raise the core gain, but the output common mode falls with drop2 and takes the first tail and the buffer's tail with it. A larger input neutralisation (xn1 at 2.4 um, 8.6 fF) gained 0.1 to 0.2 GHz on the schematic, but on the drawn core it peaked 2.4 dB at ss_hot, over the 2 dB row. Both neutralisations were therefore taken down to the smallest capacitor the TopMetal1 rule allows, which held the drawn core's peaking at ss_hot to 1.8 dB.
+On the schematic the chain reaches 4.56 to 5.03 GHz against 4.14 to 4.40 GHz for release 3's schematic, with 1.47 to 1.77 uA of noise against 1.73 to 1.93 uA (`ac`, `noise`, schematic of 0a4550c). The plan aimed at 5.8 GHz at ss_hot. Four attempts are recorded in `doc/failures.md` (bandwidth, attempts 8 to 11). With every margin let go to zero, a search over 13 sizes found 4.86 to 5.40 GHz at the same noise, so even the freed headroom gives about 0.5 GHz at most, and the core gain of 4.4 to 6.5 stays well under the reference's 10. Wider second pairs and larger second loads raise the core gain, but the output common mode falls with drop2 and takes the first tail and the buffer's tail with it. A larger input neutralisation (xn1 at 2.4 um, 8.6 fF) gained 0.1 to 0.2 GHz on the schematic, but on the drawn core it peaked 2.4 dB at ss_hot, over the 2 dB row. Both neutralisations were therefore taken down to the smallest capacitor the TopMetal1 rule allows, which held the drawn core's peaking at ss_hot to 1.8 dB.
 
 ## Buffer
 
@@ -104,7 +122,7 @@ The amplifier alone (`la_ac` in the CI run of 29ae4e7, schematic, driven through
 
 ### The eye at its output
 
-The `eye` and `eye_small` runs read the same transient at the limiting amplifier's output (`la_eye.txt`), with the TIA core extracted and the amplifier a schematic. In the CI run of 29ae4e7, at 25 uA the inner eye is 168 mV and 0.77 UI at tt, 184 mV and 0.62 UI at ss_cold and 64 mV and 0.52 UI at ss_hot, against rows of 200 mV and 0.55 UI. At 12.5 uA the width is the same within 0.01 UI, since the amplifier limits both. The isolated bits between long runs are what close it: the chain's own 4.15 GHz at ss_hot leaves a single one at about a third of a long run's level at the buffer, and the amplifier's 3.2 GHz takes more off before the later stages limit. A behavioural check with four ideal limiting stages of one pole each on the ss_hot buffer waveform of that run (a scratch deck, not kept) gave 218 mV and 0.62 UI with 8 GHz poles, so the eye rows need about 22 GHz of gain-bandwidth a stage.
+The `eye` and `eye_small` runs read the same transient at the limiting amplifier's output (`la_eye.txt`), with the TIA core extracted and the amplifier a schematic. In the CI run of 29ae4e7, at 25 uA the inner eye is 168 mV and 0.77 UI at tt, 184 mV and 0.62 UI at ss_cold and 64 mV and 0.52 UI at ss_hot, against rows of 200 mV and 0.55 UI. At 12.5 uA the width is the same within 0.01 UI, since the amplifier limits both. The isolated bits between long runs are what close it: the chain's own 4.15 GHz at ss_hot leaves a single one at about a third of a long run's level at the buffer, and the amplifier's 3.2 GHz takes more off before the later stages limit. A behavioural check with four ideal limiting stages of one pole each on the ss_hot buffer waveform of that run (a scratch deck, not kept) gave 218 mV and 0.62 UI with 8 GHz poles, so the eye rows need about 22 GHz of gain-bandwidth a stage. In the signoff run of 0a4550c, with the TIA's present loads, the eye at ss_hot opens to 69 mV and 0.546 UI, and the plot below is drawn from that run at tt (167 mV, 0.78 UI).
 
 ![Limiting amplifier output at tt](la_eye_tt.png)
 
@@ -223,17 +241,17 @@ The start-up bench (`benches/startup.sp`) ramps the supply and the 100 uA refere
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| TIA phase margin (deg) | at least 30 | 55.2 | 51.0 | 51.2 | 61.5 | 62.1 |
-| TIA loop crossing (GHz) | | 3.47 | 3.10 | 3.49 | 3.62 | 3.16 |
-| TIA common-mode loop gain, peak | at most 0.5 | 0.276 | 0.284 | 0.308 | 0.256 | 0.233 |
-| transimpedance after start-up (dBohm) | at least 56 | 62.0 | 64.2 | 62.7 | 59.8 | 61.4 |
-| first tail at 30 us (V) | | 0.296 | 0.190 | 0.223 | 0.398 | 0.375 |
+| TIA phase margin (deg) | at least 30 | 56.1 | 52.2 | 52.4 | 61.8 | 62.1 |
+| TIA loop crossing (GHz) | | 3.48 | 3.09 | 3.49 | 3.66 | 3.21 |
+| TIA common-mode loop gain, peak | at most 0.5 | 0.279 | 0.284 | 0.310 | 0.263 | 0.239 |
+| transimpedance after start-up (dBohm) | at least 56 | 61.7 | 63.9 | 62.4 | 59.6 | 61.2 |
+| first tail at 30 us (V) | | 0.297 | 0.191 | 0.224 | 0.400 | 0.377 |
 
-Figures from `signoff sim signoff/serlux.toml tia_loop startup --schematic` on the netlists of commit 9b4358d. The common-mode loop peaks near 2 to 3 GHz at 0.23 to 0.31 on the schematic and 0.31 to 0.41 on the drawn core, around the plan's 0.3 and under the row's 0.5. It rose from release 3's 0.1 because the larger loads give each stage more common-mode gain above fc, and the wide low-density tails have enough capacitance to lower the tail impedance there. The extracted core's figures are in the README's table.
+Figures from `signoff sim signoff/serlux.toml tia_loop startup --schematic` on the netlists of commit 0a4550c. The common-mode loop peaks near 2 to 3 GHz at 0.24 to 0.31 on the schematic and 0.32 to 0.41 on the drawn core, around the plan's 0.3 and under the row's 0.5. It rose from release 3's 0.1 because the larger loads give each stage more common-mode gain above fc, and the wide low-density tails have enough capacitance to lower the tail impedance there. The extracted core's figures are in the README's table.
 
 ## Robustness
 
-These runs are outside CI, on the schematic, and were made on commit 6b8fbb8, whose circuit is that of the CI run in the README. The reference runs are `make references`, which runs `stages`, `tia_loop` and `startup` at the five corners with the reference set by `--at iref=...` (the `ibias` source in `benches/common.sp` and `benches/startup.sp` reads the parameter `iref`). The margins are those of `stages` (every tail and the first pair, normal and test mode).
+These runs are outside CI, on the schematic, and were made on commit 6b8fbb8 (release 4), before the limiting amplifier and the TIA's present first-stage loads and feedback resistors. The reference runs are `make references`, which runs `stages`, `tia_loop` and `startup` at the five corners with the reference set by `--at iref=...` (the `ibias` source in `benches/common.sp` and `benches/startup.sp` reads the parameter `iref`). The margins are those of `stages` (every tail and the first pair, normal and test mode).
 
 | reference | worst margin (V), where | common-mode loop, peak | TIA phase margin (deg), lowest | start-up (dBohm), lowest |
 |---|---|---|---|---|
@@ -285,23 +303,23 @@ Each input transistor is four instances of 7 fingers. Each second-pair gate is t
 
 ### Extracted results
 
-The core measures 123.5 by 116.2 um (0.014 mm2, under the plan's 0.02 mm2). In the CI run of 9b4358d, `signoff run signoff/tia.toml` found no DRC error, matched in LVS, caught the planted fault (`tests/faults/tia_feedback_uncrossed.patch`, the feedback resistors' far ends swapped, refused by LVS) and extracted 680 fF of wiring (tia.wiring_fF). The signal nets carry, from the extracted netlist:
+The core measures 120.5 by 116.2 um (0.014 mm2, under the plan's 0.02 mm2). On a clean clone of 0a4550c, `signoff run signoff/tia.toml` found no DRC error, matched in LVS, caught the planted fault (`tests/faults/tia_feedback_uncrossed.patch`, the feedback resistors' far ends swapped, refused by LVS) and extracted 679 fF of wiring (tia.wiring_fF). The signal nets carry, from the extracted netlist:
 
 | net | wiring (fF) | release 3 (fF) |
 |---|---|---|
 | inp, inn | 8.7, 8.7 | 7.8, 7.8 |
 | d1n, d1p | 37.8, 37.6, the coupling capacitors' bottom plates included | 24.9, 24.8 |
 | g2n, g2p | 13.8, 13.8 | |
-| outp, outn | 26.2, 27.2 | 24.0, 24.0 |
+| outp, outn | 26.1, 27.1 | 24.0, 24.0 |
 
 The coupling from d1n to outn and from d1p to outp is 0.05 fF each, and from each gate to the output of its own transistor 0.85 fF. The drawn core holds 395 NMOS and 50 PMOS, because the extraction lists every finger as a device.
 
-The `tia_ac` bench (`signoff/tia.toml`) simulates the core alone, dark and without the canceller, with the bias, the CML buffer and the next stage. Since release 5 the buffer drives the limiting amplifier, and the next-stage model stays in this bench as its load, since the amplifier's input is held at or under the model's 24.7 fF. The extracted row is from `signoff run signoff/tia.toml` in the CI run of 9b4358d, and the schematic row from `signoff sim signoff/tia.toml tia_ac --schematic`:
+The `tia_ac` bench (`signoff/tia.toml`) simulates the core alone, dark and without the canceller, with the bias, the CML buffer and the next stage. Since release 5 the buffer drives the limiting amplifier, and the next-stage model stays in this bench as its load, since the amplifier's input is held at or under the model's 24.7 fF. The extracted row is from `signoff run signoff/tia.toml` on a clean clone of 0a4550c, and the schematic row from `signoff sim signoff/tia.toml tia_ac --schematic` on the same netlists:
 
 | bandwidth (GHz) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| extracted core | 4.85 | 4.29 | 4.84 | 5.08 | 4.55 |
-| schematic | 5.29 | 4.83 | 5.38 | 5.36 | 4.86 |
+| extracted core | 4.87 | 4.30 | 4.85 | 5.12 | 4.60 |
+| schematic | 5.28 | 4.82 | 5.39 | 5.37 | 4.87 |
 | release 3, extracted | 4.24 | 3.87 | 4.15 | 4.44 | 4.29 |
 
 The drawn wiring costs 5 to 11% of the bandwidth, most at ss_hot. With the neutralisation of the schematic search (8.6 and 14 fF) the drawn chain peaked 2.4 dB at ss_hot, and both were retuned on the extracted netlist to 4.4 fF, the smallest capacitor the TopMetal1 rule allows (`doc/failures.md`). The whole chain on the extracted core is in the README's table.
@@ -340,7 +358,7 @@ The noise is an estimate from `.noise`. ngspice has no noise in a transient run,
 
 ### Long runs
 
-The long runs use the model fitted at each corner with the TIA core extracted (`make model-runs`, then `make model-prbs15`, `make model-prbs31` and `make model-wander`), on commit 6b8fbb8, whose circuit is that of the CI run in the README. The stimulus is the eye bench's 25 uA peak to peak at 10 Gb/s with 20 ps edges, and the noise is the white estimate above at each corner's `noise` figure.
+The long runs use the model fitted at each corner with the TIA core extracted (`make model-runs`, then `make model-prbs15`, `make model-prbs31` and `make model-wander`), on commit 6b8fbb8 (release 4), before the limiting amplifier and the TIA's present first-stage loads and feedback resistors. The stimulus is the eye bench's 25 uA peak to peak at 10 Gb/s with 20 ps edges, and the noise is the white estimate above at each corner's `noise` figure.
 
 `make model-prbs15` runs two periods of PRBS15 and measures the eye of the second:
 
