@@ -30,7 +30,7 @@ In test mode the controller (`rtl/test_controller.sv`, 250 MHz) drives `inj_p` a
 |---|---|
 | supply | 1.14 to 1.26 V |
 | temperature | 0 to 85 C |
-| bias reference on `ibias` | 100 uA |
+| bias reference on `ibias` | 100 uA. The rows are specified at 100 uA. The `ac` rows hold with the reference from 80 to 105 uA at every corner and crossed supply, and at 110 uA the peaking with slow devices at 1.26 V and 85 C is 2.07 dB, over its 2 dB row (`signoff sim signoff/serlux.toml ac --at iref=...` on 0a4550c, TIA core extracted). |
 | test reference on `itest` | 25 uA, test mode only |
 | data rate | 10 Gb/s NRZ |
 | photocurrent for the eye rows | 12.5 uA average, 25 uA peak-to-peak (12.5 uA for the stretch rows), 20 ps edges |

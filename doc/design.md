@@ -262,6 +262,8 @@ These runs are outside CI, on the schematic, and were made on commit 6b8fbb8 (re
 
 The 100 uA row is the same three benches at the nominal reference, run alone. The second tail keeps its margin with the reference moved, because the replica follows vbn. The first tail and the buffer's tail sit at the output common mode less a Vgs, and every drop grows with the reference, so at ss_hot in test mode the first tail falls 11 mV into triode at 120 uA and 53 mV at 140 uA. The chain still starts in its working state every time, and the common-mode loop stays under the plan's 0.7. The 120 uA case is listed in `signoff/pending`.
 
+The `ac` rows were run with the reference at 80, 90, 95, 100, 105, 110 and 120 uA on the netlists of 0a4550c (`signoff sim signoff/serlux.toml ac --at iref=...`, TIA core extracted), at the five corners and at the four crossed supplies of the README's table. They hold from 80 to 105 uA, where the peaking reads at most 1.97 dB (slow devices, 1.26 V, 85 C). At 110 uA the peaking there is 2.07 dB, over its 2 dB row, and at ss_hot 1.94 dB, and at 120 uA it is 2.25 and 2.12 dB. Over the whole sweep the transimpedance stays at 57.9 dBohm or more and the low-frequency corner at 0.25 MHz or less, and the bandwidth rises with the reference (4.42 GHz at ss_hot at 120 uA).
+
 The crossed corners combine process, supply, temperature and passives in ways the locked corners do not (`make crossed`, every chain bench of `benches/crossed/crossed.toml` at four corners):
 
 | crossed corner | bandwidth (GHz) | peaking (dB) | transimpedance (dBohm) | noise (uA) | eye (mV, UI) | test mode errors | phase margin (deg) | common-mode loop | worst margin (V), where |
