@@ -148,7 +148,7 @@ Before any circuit was designed, reviewers who saw only the specification and th
      - The output stage's I*R is about 0.32 V, for 424 to 634 mV peak to peak differential (schematic, CI run of 29ae4e7). The coupled gates sit at the replica's level plus half the input swing, and every tail keeps at least 60 mV at the limited peak. The third stage's pair still falls 10 to 20 mV into triode at the limited peak at four corners, and with the reference at 120 uA the worst tail keeps 41 mV at ss_hot and the swing falls to 355 mV at ff_hot. Both are printed, recorded in doc/design.md and listed as open.
      - ``la_limit`` at every corner (``la_swing``, ``la_tail_margin``, each pair's margin printed), and with the reference at 80 and 120 uA (``make references``).
    * - 28
-     - Slow devices at 1.26 V and 85 C peak the chain 2.01 dB, a pairing the locked corners never run.
+     - Slow devices at 1.26 V and 85 C, which no locked corner pairs, peak the chain 2.01 dB (9ce614f, extracted).
      - low
-     - First-stage loads at 4.3 um and RF at 57.5 um (1.87 dB).
-     - ``ac`` and ``noise`` rows at the crossed supplies (``peaking_slow_high_supply``).
+     - First-stage loads 4.3 um, RF 57.5 um, 1.87 dB (extracted, 0a4550c).
+     - Crossed-supply ``ac`` and ``noise`` rows (``peaking_slow_high_supply``).

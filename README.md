@@ -55,7 +55,7 @@ The supply and temperature ranges cross the locked corners, which pair slow devi
 | peaking | at most 2 | dB | 1.50 | 1.87 | 0.143 | 0.352 | `ac` |
 | input noise, 1 MHz to 7.5 GHz | at most 2 | uA | 1.54 | 1.81 | 1.69 | 1.95 | `noise` |
 
-The bandwidth row misses at every corner (4.16 to 4.81 GHz). The lock holds it out of reach after eleven recorded attempts (`doc/failures.md`, with a record of each of the last three in `doc/reach/`), and it is printed with its best figures. Every other row is met. With slow devices at 1.26 V and 85 C the chain used to peak 2.008 dB, over its row, and the first-stage loads and the feedback resistors were shortened (`doc/design.md`, Damping over the supply range). Against release 5's first CI run (29ae4e7) that change lowered the peaking by 0.09 to 0.15 dB at tt and the slow corners and raised the bandwidth by 0.01 to 0.06 GHz at every corner. It also moved six figures the wrong way by more than 1%, all inside their rows: the test-mode swing is 3% lower, the offset's worst sample is 6.85 mV against 6.29 mV, the low-frequency corner is 2 to 3% higher and the model's bandwidth error 0.1 to 0.2 points higher at tt and the slow corners, and at the fast corners the common-mode loop is 1.6 to 1.8% higher and the peaking 0.002 to 0.015 dB higher. At the fast corners the peaking is still 0.07 to 0.12 dB above release 4's (a42e270), because the slicer's isolated input no longer damps the buffer output (`doc/design.md`, What the amplifier did to the chain). The power includes the limiting amplifier's 8.6 mA (20.9 mW in all at tt). The stretch bandwidth (6 GHz at tt) is missed, and the small eye (stretch) is met at every corner.
+The bandwidth row misses at every corner (4.16 to 4.81 GHz). The lock holds it out of reach after eleven recorded attempts (`doc/failures.md`, with a record of each of the last three in `doc/reach/`), and it is printed with its best figures. Every other row is met. With slow devices at 1.26 V and 85 C the chain used to peak 2.008 dB, over its row (`ac` on the netlists of 9ce614f, TIA core extracted), and the first-stage loads and the feedback resistors were shortened (`doc/design.md`, Damping over the supply range). Against release 5's first CI run (29ae4e7) that change lowered the peaking by 0.09 to 0.15 dB at tt and the slow corners and raised the bandwidth by 0.01 to 0.06 GHz at every corner. It also moved six figures the wrong way by more than 1%, all inside their rows: the test-mode swing is 3% lower, the offset's worst sample is 6.85 mV against 6.29 mV, the low-frequency corner is 2 to 3% higher and the model's bandwidth error 0.1 to 0.2 points higher at tt and the slow corners, and at the fast corners the common-mode loop is 1.6 to 1.8% higher and the peaking 0.002 to 0.015 dB higher. At the fast corners the peaking is still 0.07 to 0.12 dB above release 4's (a42e270), because the slicer's isolated input no longer damps the buffer output (`doc/design.md`, What the amplifier did to the chain). The power includes the limiting amplifier's 8.6 mA (20.9 mW in all at tt). The stretch bandwidth (6 GHz at tt) is missed, and the small eye (stretch) is met at every corner.
 
 The limiting amplifier's rows are the project's own, since the specification names the amplifier as later work:
 
@@ -76,7 +76,7 @@ The limiting amplifier's stages reach 11 to 18 GHz of gain-bandwidth (`make stag
 
 The bandwidth rows are held out of reach in the locked limits files, each with three recorded attempts that signoff reads from `doc/reach/`.
 
-The drawn core alone is judged by `signoff run signoff/tia.toml`. On the same clone it had no DRC error, matched in LVS and caught its planted layout fault, and `tia_ac`, the extracted core alone with the detector, buffer and next stage, read 4.30 GHz at ss_hot to 5.12 GHz at ff_cold (4.29 to 5.08 GHz before the damping change), under its 5 GHz row at four corners. The core is 120.5 by 116.2 um (0.014 mm2). Both configurations end SIGNOFF OPEN, with only listed items failing.
+The drawn core alone is judged by `signoff run signoff/tia.toml`. On the same clone it had no DRC error, matched in LVS and caught its planted layout fault, and `tia_ac`, the extracted core alone with the detector, buffer and next stage, read 4.30 GHz at ss_hot to 5.12 GHz at ff_cold (4.29 to 5.08 GHz in the CI run of 29ae4e7, before the damping change), under its 5 GHz row at four corners. The core is 120.5 by 116.2 um (0.014 mm2). Both configurations end SIGNOFF OPEN, with only listed items failing.
 
 The `logic` and `flow` rows are judged once, with no corner: the controller's benches run on the model fitted at tt, and the flow loads its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The model covers the chain up to the buffer, and its figures are its bandwidth against the chain's at the same corner.
 

@@ -61,9 +61,9 @@ Figures from `signoff sim signoff/serlux.toml stages --schematic` at the five co
 
 ### Damping over the supply range
 
-The locked corners pair slow devices only with 1.14 V, where the first tail sits near its saturation edge. At 1.26 V every tail carries more, the core gain rises (6.15 at 1.14 V and 6.56 at 1.26 V with slow devices at 85 C, `stages` on the schematic of 0a4550c), and the loop's damping falls with it. With 4.6 um first-stage loads and 59 um feedback resistors the chain peaked 1.905 dB at ss_hot and 2.008 dB with slow devices at 1.26 V and 85 C, over the 2 dB row (`ac`, TIA core extracted). The damping is therefore set for the tails at full current.
+The locked corners pair slow devices only with 1.14 V, where the first tail sits near its saturation edge. At 1.26 V every tail carries more, the core gain rises (6.15 at 1.14 V and 6.56 at 1.26 V with slow devices at 85 C, `stages` on the schematic of 0a4550c), and the loop's damping falls with it. With 4.6 um first-stage loads and 59 um feedback resistors the chain peaked 1.905 dB at ss_hot and 2.008 dB with slow devices at 1.26 V and 85 C, over the 2 dB row (`ac` on the netlists of 9ce614f, TIA core extracted). The damping is therefore set for the tails at full current.
 
-The first-stage load sets the amplifier's slowest pole (4.8 GHz at ss_hot). A shorter load moves that pole up and takes the stage gain down, which damps the loop and costs little bandwidth, since the loop's natural frequency goes as the square root of the core gain times that pole. The feedback resistors then give the bandwidth back, at 0.2 to 0.3 dB of transimpedance. Single-size steps on the extracted core showed what each lever does at the worst point (slow devices, 1.26 V, 85 C) and to the bandwidth at ss_hot and ff_cold:
+The first-stage load sets the amplifier's slowest pole (4.8 GHz at ss_hot, `stages` on the schematic of 0a4550c). A shorter load moves that pole up and takes the stage gain down, which damps the loop and costs little bandwidth, since the loop's natural frequency goes as the square root of the core gain times that pole. The feedback resistors then give the bandwidth back, at 0.2 to 0.3 dB of transimpedance (the run of 0a4550c against the CI run of 29ae4e7, TIA core extracted). Single-size steps on the extracted core showed what each lever does at the worst point (slow devices, 1.26 V, 85 C) and to the bandwidth at ss_hot and ff_cold:
 
 | change | peaking at the worst point (dB) | bandwidth at ss_hot (GHz) | bandwidth at ff_cold (GHz) |
 |---|---|---|---|
@@ -75,7 +75,7 @@ The first-stage load sets the amplifier's slowest pole (4.8 GHz at ss_hot). A sh
 | second loads at 33 um | 1.851 | 4.123 | 4.672 |
 | kept: loads at 4.3 um, RF at 57.5 um | 1.870 | 4.160 | 4.809 |
 
-Figures from `signoff sim signoff/serlux.toml ac` on scratch copies of the netlists of commit 9ce614f, each drawn and extracted again, and the kept row from the run of 0a4550c. The kept sizes hold the bandwidth at or above its earlier figure at every corner, and the noise moves by 1% or less. The second tail and the second loads damp the loop just as well, but they take the bandwidth at ff_cold down with them. A wider first tail loses bandwidth at ff_cold too, and its own margin at ss_hot falls from 44 to 40 mV (`stages`, schematic). The six rows for the crossed supplies are in the README's table.
+Figures from `signoff sim signoff/serlux.toml ac` on scratch copies of the netlists of commit 9ce614f, each drawn and extracted again, and the kept row from the run of 0a4550c. In that run the kept sizes hold the bandwidth at or above the CI run of 29ae4e7 at every corner, and the noise moves by 1% or less. The second tail and the second loads damp the loop just as well, but they take the bandwidth at ff_cold down with them. A wider first tail loses bandwidth at ff_cold too, and its own margin at ss_hot falls from 44 to 40 mV (`stages`, schematic). The six rows for the crossed supplies are in the README's table.
 
 ### What the headroom still costs
 

@@ -50,7 +50,7 @@ Each entry is a failure met while building Serlux, with its cause and the fix. F
 
 **Limiting amplifier with the reference at 120 uA.** Every tail mirrors the chip's reference and every load is a fixed rppd, so each drop grows with the reference. At 120 uA the first tail keeps 42 mV at balance at ss_hot and the worst 41 mV at the limited peak, and at ff_hot the second and third pairs fall into triode and the limited swing drops to 355 mV (`make references` on 29ae4e7, schematic). A four times wider PMOS feed for the replicas raised the gates to 1.05 V and the tails to 72 mV, but it took the pairs under saturation and the swing at ss_hot from 511 to 378 mV, so it was not kept. Not fixed in this release: loads or tails that track the reference are the lever.
 
-**Peaking over 2 dB with slow devices at the high supply.** With slow devices and wcs passives at 1.26 V and 85 C the chain peaked 2.008 dB, over the 2 dB row, where ss_hot (1.14 V) read 1.905 dB (`ac`, TIA core extracted, netlists of 9ce614f). At 1.14 V the first tail sits near its saturation edge, and at 1.26 V every tail carries more, so the core gain rose and the loop's damping fell. No bench had caught it, because the locked corners pair slow devices only with 1.14 V and fast devices only with 1.26 V, and the crossed corners of `make crossed` crossed the passives, not the supply. Fix: six rows in `signoff/serlux.toml` run `ac` and `noise` with slow devices at 1.26 V and fast devices at 1.14 V, at 0 and 85 C, and the damping is set for the tails at full current. The first-stage loads went from 4.6 to 4.3 um, which moves the amplifier's slowest pole up and its gain down, and RF from 59 to 57.5 um gives the bandwidth back. The worst point now reads 1.870 dB and every corner's bandwidth rose by 0.01 to 0.06 GHz (signoff run of 0a4550c). Three other changes were tried first with `ac` on the extracted core and left out. The loads alone at 4.4 um (1.897 dB) took 0.02 to 0.03 GHz off the bandwidth at tt, ss_hot and ss_cold. A wider first tail (1720 um) took ff_cold from 4.753 to 4.715 GHz, and with 4.4 um loads and narrower second bleeders it kept every corner's bandwidth but left the first tail 37 mV and the buffer's tail 49 mV at ss_hot (`stages`, schematic). A replica feed twice as wide raised the peaking at both supplies and left the supply's share of it at 0.10 dB.
+**Peaking over 2 dB with slow devices at the high supply.** With slow devices and wcs passives at 1.26 V and 85 C the chain peaked 2.008 dB, over the 2 dB row, where ss_hot (1.14 V) read 1.905 dB (`ac`, TIA core extracted, netlists of 9ce614f). At 1.14 V the first tail sits near its saturation edge, and at 1.26 V every tail carries more, so the core gain rose and the loop's damping fell. No bench had caught it, because the locked corners pair slow devices only with 1.14 V and fast devices only with 1.26 V, and the crossed corners of `make crossed` crossed the passives, not the supply. Fix: six rows in `signoff/serlux.toml` run `ac` and `noise` with slow devices at 1.26 V and fast devices at 1.14 V, at 0 and 85 C, and the damping is set for the tails at full current. The first-stage loads went from 4.6 to 4.3 um, which moves the amplifier's slowest pole up and its gain down, and RF from 59 to 57.5 um gives the bandwidth back. The worst point now reads 1.870 dB and every corner's bandwidth rose by 0.01 to 0.06 GHz (signoff run of 0a4550c). Three other changes were tried first and left out (`signoff sim` of `ac` on scratch copies of the netlists of 9ce614f, each drawn and extracted again, not kept). The loads alone at 4.4 um (1.897 dB) took 0.02 to 0.03 GHz off the bandwidth at tt, ss_hot and ss_cold. A wider first tail (1720 um) took ff_cold from 4.753 to 4.715 GHz, and with 4.4 um loads and narrower second bleeders it kept every corner's bandwidth but left the first tail 37 mV and the buffer's tail 49 mV at ss_hot (`stages`, schematic). A replica feed twice as wide raised the peaking at both supplies and left the supply's share of it at 0.10 dB.
 
 ## Controller
 
