@@ -372,10 +372,10 @@ def build(schematic):
         chip.place(body, db.DTrans(db.DTrans.R270, min(near, far) + end, y + w / 2))
         return far
 
-    def substrate_tie(row, left, right):
+    def substrate_tie(row, left, right, length=0.78):
         # The tie's own Metal1 is inset by an amount that depends on its width, so a strap along the vss
         # track makes sure it meets the source tabs.
-        tie = chip.pcell("ptap1", w=text(right - left), l="0.78u")
+        tie = chip.pcell("ptap1", w=text(right - left), l=text(length))
         chip.place(tie, db.DTrans(left, row.track("vss") - 0.2))
         chip.box("Metal1", left + 0.07, row.track("vss") - 0.15, right - 0.07, row.track("vss") + 0.1)
 
@@ -574,7 +574,12 @@ def build(schematic):
                   (rr, lower_xs[2], False, {"g": "vrep", "d": "vrep", "s": "rt"}, "xrr"),
                   (rt, rt_x, False, {"g": "rt", "d": "rt", "s": "vss"}, "xrt"),
                   (m2b, m2b_x, True, {"g": "g2p", "d": "outn", "s": "t2"}, "xm2b")])
-    substrate_tie(second, lower_xs[0], rt_x + rt.width)
+    # LU.b wants every part of N+ active within 20 um of a tie. The tie is centred on the axis and reaches
+    # to 19 um along the row from the second pair's outer ends, which allows up to 6 um from the row up to
+    # the tie; it stays short of the pair. The outputs cross to the capacitors just above it, so it
+    # is drawn 0.5 um long, which keeps its Metal1 0.5 um from their wires.
+    half = snap(max(-lower_xs[0], rt_x + rt.width, -m2a_x - 19.0, m2b_x + m2b.width - 19.0))
+    substrate_tie(second, -half, half, length=0.5)
 
     # neutralisation capacitors over the second pair, top plate on the pair's own gate
     def capacitor(name, sign, edge, centre):

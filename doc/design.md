@@ -297,7 +297,7 @@ The floorplan is set by the wiring on the inputs and on the first-stage drains, 
 | first loads | xr1a and xr1b (rppd), each head on its drain's vertical |
 | coupling | xca and xcb mirrored about the axis, with vbn rising in a channel between them |
 | gate bias | xrba and xrla (xrbb and xrlb) mirrored, the head segment at the gate, and xraa and xrab meeting at vrep on the axis |
-| second stage | xm2a and xm2b with the replica (xrr, xrt, xrn) and xnr2 between its halves, xn2a and xn2b over the pair |
+| second stage | xm2a and xm2b with the replica (xrr, xrt, xrn) and xnr2 between its halves, xn2a and xn2b over the pair, and a substrate tie along the vss track that reaches to 19 um from the pair's outer ends (LU.b) |
 | second bleeders | xb2a and xb2b with xpr2, xrd and xrs in the middle |
 | second loads | xr2a and xr2b |
 
