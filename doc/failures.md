@@ -171,7 +171,7 @@ The stages reach 11 to 18 GHz of gain-bandwidth (`stages`, schematic). A stage's
 
 **Substrate tie too far from the references.** xnr1 and xnr2 sat more than 20 um from a tie (LU.b). The new tie under the second stage then touched the well (NW.f) and shorted vbp1 and vbp2 to vss through its Metal1. Fix: the first bleeder row moved up 1 um.
 
-**Second pair's outer ends too far from a tie.** The outer end of xm2b lay about 24 um from the only tie in its row, which covered the replica alone. LU.b asks every part of N+ active to be within 20 um of a tie. The kit's deck, which `signoff run` uses, passes an active shape when any part of it is that near, so it found nothing. Fix: the tie is centred on the axis and reaches to 19 um along the row from each outer end of the pair. It is drawn 0.5 um long, so its Metal1 keeps 0.5 um from the outputs' Metal4 and Metal5 just above it, and outp and outn carry no more wiring than before (0.003 and 0.004 fF less in signoff's extraction of both drawings).
+**Second pair's outer ends too far from a tie.** The outer end of xm2b lay about 24 um from the only tie in its row, which covered the replica alone. LU.b asks every part of N+ active to be within 20 um of a tie. The kit's deck, which `signoff run` uses, passes an active shape when any part of it is that near, so it found nothing. Fix: the tie is centred on the axis and reaches to 19 um along the row from each outer end of the pair. It is drawn 0.5 um long, so its Metal1 keeps 0.5 um from the outputs' Metal4 and Metal5 just above it, and outp and outn carry no more wiring than before (0.003 and 0.004 fF less, extracted, `signoff run signoff/tia.toml --only pex` on 3bbda79 and on the commit of this fix).
 
 **A stale GDS measured.** When the layout script stopped on an error, the old `build/layout/tia.gds` stayed, and an extraction right after it measured the old core. Fix: `make layout` removes the GDS first.
 
